@@ -1,0 +1,123 @@
+`timescale 1ns / 1ps
+
+module mitdrop_cosim #(
+    parameter string NAME = ""
+) (
+    input  logic       det,
+    output logic       rst,
+    output logic       set,
+    output logic       dac_bit,
+    output logic       share,
+    output logic       clr,
+    output logic       conn,
+    output logic [3:0] phase,
+    output logic [7:0] leg_en,
+    output logic       finished
+);
+
+    localparam real PERIOD = 62.5;
+
+    int r_value = 380;
+    int sel_value = 3;
+    int group_value = 0;
+    int start_ns = 2000;
+    int target_count = 0;
+    bit probing = 1'b0;
+    int probe_count;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        start = 1'b0;
+    logic [9:0]  r;
+    logic [2:0]  group_log2;
+    logic [2:0]  sel;
+    logic [25:0] n1, n2, n3;
+    logic [15:0] count;
+    logic        busy, done, overflow, no_crossing;
+
+    mitdrop_step_top logic_top (.*);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    initial begin
+        void'($value$plusargs({"r", NAME, "=%d"}, r_value));
+        void'($value$plusargs({"sel", NAME, "=%d"}, sel_value));
+        void'($value$plusargs({"group_log2", NAME, "=%d"}, group_value));
+        void'($value$plusargs("start_ns=%d", start_ns));
+        void'($value$plusargs("target_count=%d", target_count));
+        r          = 10'(r_value);
+        sel        = 3'(sel_value);
+        group_log2 = 3'(group_value);
+        $display("r%s = %0d", NAME, r_value);
+    end
+
+    // the widest select whose count at r stays at or above the target
+    function automatic int select_for(int count_at_seven, int target);
+        int choice = 7;
+        while (choice > 0 && count_at_seven * (1 << (8 - choice)) <= target)
+            choice--;
+        return choice;
+    endfunction
+
+    // reset, an optional probe at the widest select, then one step
+    initial begin
+        finished = 1'b0;
+        #(PERIOD * 4) rst_n = 1'b1;
+        #(start_ns);
+        if (target_count > 0) begin
+            probing = 1'b1;
+            sel = 3'd7;
+            @(negedge clk) start = 1'b1;
+            @(negedge clk) start = 1'b0;
+            @(posedge logic_top.step.sequencer.done);
+            #1 probe_count = count;
+            @(negedge clk) rst_n = 1'b0;
+            repeat (20) @(negedge clk);
+            rst_n = 1'b1;
+            sel = 3'(select_for(probe_count, target_count));
+            probing = 1'b0;
+            $display("probe_discharges%s = 1", NAME);
+            $display("probe_count%s = %0d", NAME, probe_count);
+            repeat (20) @(negedge clk);
+        end
+        $display("sel%s = %0d", NAME, sel);
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        @(posedge done);
+        @(negedge clk);
+        $display("n1%s = %0d", NAME, n1);
+        $display("n2%s = %0d", NAME, n2);
+        $display("n3%s = %0d", NAME, n3);
+        $display("step_overflow%s = %0d", NAME, overflow);
+        $display("step_no_crossing%s = %0d", NAME, no_crossing);
+        finished = 1'b1;
+    end
+
+    // each discharge as it ends
+    always @(posedge logic_top.step.sequencer.done) if (!probing) begin
+        #1;
+        $display("count%s = %0d", NAME, count);
+        $display("code%s = %0d", NAME, logic_top.step.sequencer.code_q);
+    end
+
+endmodule
+
+// two circuits side by side for the supply bench
+module mitdrop_cosim_pair (
+    input  logic        det_low,
+    input  logic        det_high,
+    output logic [18:0] low,
+    output logic [18:0] high
+);
+
+    mitdrop_cosim #(.NAME("_low")) circuit_low (
+        .det(det_low), .rst(low[18]), .set(low[17]), .dac_bit(low[16]), .share(low[15]),
+        .clr(low[14]), .conn(low[13]), .phase(low[12:9]), .leg_en(low[8:1]), .finished(low[0])
+    );
+
+    mitdrop_cosim #(.NAME("_high")) circuit_high (
+        .det(det_high), .rst(high[18]), .set(high[17]), .dac_bit(high[16]), .share(high[15]),
+        .clr(high[14]), .conn(high[13]), .phase(high[12:9]), .leg_en(high[8:1]), .finished(high[0])
+    );
+
+endmodule

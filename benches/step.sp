@@ -1,0 +1,64 @@
+mitdrop whole circuit over one search step
+
+.include $ROOT/spice/mitdrop_core.spice
+.include $ROOT/benches/step_circuit.inc
+
+* logic with its own 16 MHz clock; a first discharge at the widest select picks the select
+* that puts the crossing near 200 us, which bounds the run time at every corner
+alogic [ det_d ] [ rst_d set_d bit_d share_d clr_d conn_d ph3_d ph2_d ph1_d ph0_d
++ leg7_d leg6_d leg5_d leg4_d leg3_d leg2_d leg1_d leg0_d finished_d ] logic
+.model logic d_cosim simulation="ivlng" irreversible=1 delay=200n
++ sim_args=["$ROOT/build/cosim/mitdrop_cosim.vvp" "+r=380" "+group_log2=0" "+target_count=3200"]
+
+vdd vdd 0 {vdd}
+xdut vdd det_d rst_d set_d bit_d share_d clr_d conn_d ph3_d ph2_d ph1_d ph0_d
++ leg7_d leg6_d leg5_d leg4_d leg3_d leg2_d leg1_d leg0_d finished_d finished
++ mitdrop_bench_circuit level={vdd}
+
+.control
+stop when v(finished) > 0.9
+tran 62.5n 60m
+
+* per discharge: conn, conn after its tap, threshold crossing, charge sharing and supply charge;
+* a failed meas keeps its old value, so each starts from -1
+let half = v(vdd)[0]/2
+let dv = v(xdut.xcore.top) - v(xdut.xcore.vth)
+let tend = time[length(time) - 1]
+let k = 1
+let going = 1
+while going
+  let tc = -1
+  meas tran tc when v(xdut.conn)=$&half rise=$&k
+  if tc < 0
+    let going = 0
+  else
+    let tx = -1
+    meas tran tx when dv=0 fall=1 td=$&tc
+    let tcd = -1
+    meas tran tcd when v(xdut.xcore.conn_d)=$&half rise=$&k
+    let before = tcd - 5n
+    let after = tcd + 5n
+    let vb = -1
+    let va = -1
+    meas tran vb find v(xdut.xcore.vdis) at=$&before
+    meas tran va find v(xdut.xcore.top) at=$&after
+    let g = va/vb
+    let q = -1
+    meas tran q integ i(vdd) from=0 to=$&tc
+    let q = -q
+    echo "tconn = $&tc"
+    echo "tcross = $&tx"
+    echo "tconn_d = $&tcd"
+    echo "gain = $&g"
+    echo "charge = $&q"
+    let k = k + 1
+  end
+end
+let qend = -1
+meas tran qend integ i(vdd) from=0 to=$&tend
+let qend = -qend
+echo "charge_end = $&qend"
+echo "time_end = $&tend"
+rusage all
+.endc
+.end

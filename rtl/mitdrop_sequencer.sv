@@ -1,0 +1,159 @@
+`timescale 1ns / 1ps
+
+module mitdrop_sequencer #(
+    parameter int T_ARM = 64
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [9:0]  code,
+    input  logic [3:0]  tap,
+    input  logic        det,
+    output logic        rst,
+    output logic        set,
+    output logic        dac_bit,
+    output logic        share,
+    output logic        clr,
+    output logic        conn,
+    output logic [3:0]  phase,
+    output logic [15:0] count,
+    output logic        busy,
+    output logic        done,
+    output logic        overflow,
+    output logic        no_crossing
+);
+
+    typedef enum logic [2:0] {
+        IDLE,
+        CLEAR,
+        GAP,
+        CONVERT,
+        DISCHARGE,
+        RELEASE
+    } state_t;
+
+    localparam logic [15:0] COUNT_MAX = 16'hffff;
+
+    state_t      state, next_state;
+    logic [7:0]  tick, next_tick;
+    logic [9:0]  code_q;
+    logic        det_meta, det_sync;
+    logic        seen;
+    logic        saturated, falling, unarmed, finish;
+
+    // det synchroniser
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            det_meta <= 1'b0;
+            det_sync <= 1'b0;
+        end else begin
+            det_meta <= det;
+            det_sync <= det_meta;
+        end
+
+    // end of discharge
+    assign saturated = count == COUNT_MAX;
+    assign falling   = seen && !det_sync;
+    assign unarmed   = !seen && !det_sync && count == 16'(T_ARM - 1);
+    assign finish    = state == DISCHARGE && (saturated || falling || unarmed);
+
+    // state sequence
+    always_comb begin
+        next_state = state;
+        next_tick  = tick + 8'd1;
+        case (state)
+            IDLE: begin
+                next_tick = '0;
+                if (start) next_state = CLEAR;
+            end
+            CLEAR:
+                if (tick == 8'd15) begin
+                    next_state = GAP;
+                    next_tick  = '0;
+                end
+            GAP: begin
+                next_state = CONVERT;
+                next_tick  = '0;
+            end
+            CONVERT:
+                if (tick == 8'd159) begin
+                    next_state = DISCHARGE;
+                    next_tick  = '0;
+                end
+            DISCHARGE: begin
+                next_tick = '0;
+                if (finish) next_state = RELEASE;
+            end
+            default: begin
+                next_state = IDLE;
+                next_tick  = '0;
+            end
+        endcase
+    end
+
+    // registered core drive
+    // bit is moved only in slot 15 of a bit, while set and share are both low.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state   <= IDLE;
+            tick    <= '0;
+            code_q  <= '0;
+            phase   <= '0;
+            rst     <= 1'b1;
+            clr     <= 1'b1;
+            set     <= 1'b0;
+            share   <= 1'b0;
+            dac_bit <= 1'b0;
+            conn    <= 1'b0;
+        end else begin
+            state <= next_state;
+            tick  <= next_tick;
+            if (state == IDLE && start) begin
+                code_q <= code;
+                phase  <= tap;
+            end
+            rst     <= next_state == IDLE || next_state == CLEAR;
+            clr     <= next_state == IDLE || next_state == CLEAR || next_state == GAP
+                       || (next_state == CONVERT && next_tick != 8'd159);
+            set     <= next_state == CONVERT && next_tick[3:0] < 4'd7;
+            share   <= next_state == CONVERT && next_tick[3:0] >= 4'd8 && next_tick[3:0] < 4'd15;
+            conn    <= next_state == DISCHARGE;
+            if (next_state == GAP)
+                dac_bit <= code_q[0];
+            else if (next_state == CONVERT && next_tick[3:0] == 4'd15)
+                dac_bit <= next_tick[7:4] == 4'd9 ? 1'b0 : code_q[next_tick[7:4] + 4'd1];
+            else if (next_state != CONVERT)
+                dac_bit <= 1'b0;
+        end
+
+    // counter and flags
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            count       <= '0;
+            seen        <= 1'b0;
+            done        <= 1'b0;
+            overflow    <= 1'b0;
+            no_crossing <= 1'b0;
+        end else begin
+            done <= finish;
+            if (state == IDLE && start) begin
+                overflow    <= 1'b0;
+                no_crossing <= 1'b0;
+            end
+            if (state == CONVERT && next_state == DISCHARGE) begin
+                count <= '0;
+                seen  <= 1'b0;
+            end else if (state == DISCHARGE) begin
+                if (saturated)
+                    overflow <= 1'b1;
+                else if (!falling) begin
+                    count <= count + 16'd1;
+                    seen  <= seen || det_sync;
+                    if (unarmed) no_crossing <= 1'b1;
+                end
+            end
+        end
+
+    assign busy = state != IDLE;
+
+endmodule

@@ -1,0 +1,162 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches cross measure.tcl]
+source [file join $root benches cross deck.tcl]
+
+proc cross_test_file {name text} {
+    set path [makeFile {} $name]
+    set chan [open $path w]
+    puts -nonewline $chan $text
+    close $chan
+    return $path
+}
+
+# conn rises at 1 us, top shares to 0.8 V and falls linearly to 0 at 1001 us
+proc cross_discharge {vth {conn_at 1e-6}} {
+    set times {0 0.9e-6}
+    set top {0 0}
+    set conn {0 0}
+    lappend times $conn_at [expr {$conn_at + 1e-9}]
+    lappend top 0 0.8
+    lappend conn 0 1.8
+    for {set k 1} {$k <= 100} {incr k} {
+        set time [expr {$conn_at + 1e-9 + $k * 10e-6}]
+        lappend times $time
+        lappend top [expr {0.8 * (1.0 - $k / 100.0)}]
+        lappend conn 1.8
+    }
+    set vths [lrepeat [llength $times] $vth]
+    return [dict create time $times v(top) $top v(vth) $vths v(conn) $conn]
+}
+
+test read-table-1 {columns by name} -body {
+    set path [cross_test_file good.txt " time v(top)\n 0 1\n 1e-6 0.5\n 2e-6 0.25\n"]
+    set table [cross::read_table $path]
+    list [dict get $table time] [dict get $table v(top)]
+} -result {{0 1e-6 2e-6} {1 0.5 0.25}}
+
+test read-table-2 {a garbled number fails} -body {
+    cross::read_table [cross_test_file garbled.txt " time v(top)\n 0 1\n 1e-6 0.5x\n 2e-6 0.25\n"]
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-table-2b {nan from a failed simulation fails} -body {
+    cross::read_table [cross_test_file nan.txt " time v(top)\n 0 1\n 1e-6 nan\n 2e-6 0.25\n"]
+} -returnCodes error -match glob -result {*not a number: nan}
+
+test read-table-3 {a short row fails} -body {
+    cross::read_table [cross_test_file short.txt " time v(top)\n 0 1\n 1e-6\n 2e-6 0.25\n"]
+} -returnCodes error -match glob -result {*expected 2 fields*}
+
+test read-table-4 {a missing file fails} -body {
+    cross::read_table [file join [temporaryDirectory] none.txt]
+} -returnCodes error -match glob -result {*no such file*}
+
+test first-crossing-1 {falling crossing is interpolated} -body {
+    format %.6f [cross::first_crossing {0 1 2 3} {1.0 0.8 0.4 0.0} 0.5 fall]
+} -result 1.750000
+
+test first-crossing-2 {the rising direction finds the other edge} -body {
+    format %.6f [cross::first_crossing {0 1 2 3 4} {1.0 0.0 0.0 1.0 1.0} 0.5 rise]
+} -result 2.500000
+
+test first-crossing-3 {no crossing fails} -body {
+    cross::first_crossing {0 1 2} {1.0 0.9 0.8} 0.5 fall
+} -returnCodes error -match glob -result {no fall crossing*}
+
+test crossing-time-1 {known crossing, measured from conn} -body {
+    # top falls 0.8 V in 1000 us, so it reaches 0.2 V 750 us after conn
+    format %.4f [expr {[cross::crossing_time [cross_discharge 0.2] 1.8] * 1e6}]
+} -result 750.0005
+
+test crossing-time-2 {a higher threshold gives an earlier crossing} -body {
+    format %.4f [expr {[cross::crossing_time [cross_discharge 0.4] 1.8] * 1e6}]
+} -result 500.0005
+
+test crossing-time-3 {the time runs from conn, not from zero} -body {
+    format %.4f [expr {[cross::crossing_time [cross_discharge 0.2 101e-6] 1.8] * 1e6}]
+} -result 750.0005
+
+test crossing-time-3b {a glitch of top before conn is ignored} -body {
+    set table [cross_discharge 0.2]
+    dict set table v(top) [lreplace [dict get $table v(top)] 1 1 0.5]
+    format %.4f [expr {[cross::crossing_time $table 1.8] * 1e6}]
+} -result 750.0005
+
+test crossing-time-4 {a missing vector fails} -body {
+    set table [cross_discharge 0.2]
+    dict unset table v(vth)
+    cross::crossing_time $table 1.8
+} -returnCodes error -result {missing vector v(vth)}
+
+test crossing-time-5 {top that never rises above vth fails} -body {
+    cross::crossing_time [cross_discharge 0.9] 1.8
+} -returnCodes error -match glob -result {no rise crossing*}
+
+test crossing-time-6 {top that never falls back through vth fails} -body {
+    set table [cross_discharge 0.2]
+    set top [dict get $table v(top)]
+    dict set table v(top) [concat [lrange $top 0 2] [lrepeat [expr {[llength $top] - 3}] 0.8]]
+    cross::crossing_time $table 1.8
+} -returnCodes error -match glob -result {no fall crossing*}
+
+test rising-steps-1 {eight rising times give seven steps} -body {
+    cross::rising_steps {10 11 12 13 14 15 16 17}
+} -result 7
+
+test rising-steps-2 {falling order gives none} -body {
+    cross::rising_steps {17 16 15 14 13 12 11 10}
+} -result 0
+
+test rising-steps-3 {one dip and one tie cost two steps} -body {
+    cross::rising_steps {10 11 10.5 13 13 15 16 17}
+} -result 5
+
+test rising-steps-4 {a garbled time fails} -body {
+    cross::rising_steps {10 11 x 13}
+} -returnCodes error -result {crossing time is not a number}
+
+test rising-steps-5 {a single time fails} -body {
+    cross::rising_steps {10}
+} -returnCodes error -result {need at least two crossing times}
+
+test nearest-select-1 {nearest on a log scale, both orders} -body {
+    list [cross::nearest_select {3 200e-6 4 100e-6} 125e-6] [cross::nearest_select {4 100e-6 3 200e-6} 125e-6]
+} -result {4 4}
+
+test nearest-select-2 {the wider select loses when it is further, both orders} -body {
+    list [cross::nearest_select {3 140e-6 4 70e-6} 125e-6] [cross::nearest_select {4 70e-6 3 140e-6} 125e-6]
+} -result {3 3}
+
+test nearest-select-3 {a bad time fails} -body {
+    cross::nearest_select {3 -1e-6} 125e-6
+} -returnCodes error -match glob -result {bad crossing time*}
+
+test predicted-select-1 {eight times too slow means three more widths} -body {
+    list [cross::predicted_select 3 1e-3 125e-6] [cross::predicted_select 3 15.6e-6 125e-6] \
+        [cross::predicted_select 6 1e-2 125e-6] [cross::predicted_select 1 1e-6 125e-6]
+} -result {6 0 7 0}
+
+test value-at-1 {linear interpolation} -body {
+    cross::value_at {0 1 2} {0.0 1.0 3.0} 1.5
+} -result 2.0
+
+test sequence-1 {code bits go LSB first into the bit line} -body {
+    set bits [dict get [cross::sequence 0x201] bit]
+    lmap step $bits {lindex $step 1}
+} -result {1 0 0 0 0 0 0 0 0 1}
+
+test sequence-2 {clr falls one clock before conn rises, after the last share} -body {
+    set sequence [cross::sequence 512]
+    set clock 62.5e-9
+    list [expr {round([lindex [dict get $sequence clr] end 0] / $clock)}] \
+        [expr {round([dict get $sequence conn_time] / $clock)}] \
+        [expr {round([lindex [dict get $sequence share] end 0] / $clock)}]
+} -result {176 177 175}
+
+test sequence-3 {a code out of range fails} -body {
+    cross::sequence 1024
+} -returnCodes error -result {code out of range: 1024}
+
+cleanupTests
