@@ -19,8 +19,9 @@ xdut vdd det_d rst_d set_d bit_d share_d clr_d conn_d ph3_d ph2_d ph1_d ph0_d
 stop when v(finished) > 0.9
 tran 62.5n 60m
 
-* per discharge: conn, conn after its tap, threshold crossing, charge sharing and supply charge;
-* a failed meas keeps its old value, so each starts from -1
+* per discharge: conn, its tap delay, threshold crossing, charge sharing and supply charge;
+* times reach meas as six-digit text, so the gain and the tap delay are taken from vectors,
+* and a failed meas keeps its old value, so each starts from -1
 let half = v(vdd)[0]/2
 let dv = v(xdut.xcore.top) - v(xdut.xcore.vth)
 let tend = time[length(time) - 1]
@@ -28,27 +29,24 @@ let k = 1
 let going = 1
 while going
   let tc = -1
-  meas tran tc when v(xdut.conn)=$&half rise=$&k
+  meas tran tc when v(xdut.conn)=$&half rise=$&k td=1u
   if tc < 0
     let going = 0
   else
     let tx = -1
     meas tran tx when dv=0 fall=1 td=$&tc
     let tcd = -1
-    meas tran tcd when v(xdut.xcore.conn_d)=$&half rise=$&k
-    let before = tcd - 5n
-    let after = tcd + 5n
-    let vb = -1
-    let va = -1
-    meas tran vb find v(xdut.xcore.vdis) at=$&before
-    meas tran va find v(xdut.xcore.top) at=$&after
-    let g = va/vb
+    meas tran tcd when v(xdut.xcore.conn_d)=$&half rise=$&k td=1u
+    let delay = tcd - tc
+    let ahead = (time gt tcd - 200n) * (time lt tcd)
+    let behind = (time gt tcd) * (time lt tcd + 200n)
+    let g = vecmax(v(xdut.xcore.top)*behind)/vecmax(v(xdut.xcore.vdis)*ahead)
     let q = -1
     meas tran q integ i(vdd) from=0 to=$&tc
     let q = -q
     echo "tconn = $&tc"
     echo "tcross = $&tx"
-    echo "tconn_d = $&tcd"
+    echo "tap_delay = $&delay"
     echo "gain = $&g"
     echo "charge = $&q"
     let k = k + 1

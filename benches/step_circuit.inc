@@ -3,7 +3,7 @@
 .subckt mitdrop_bench_circuit supply det_d rst_d set_d bit_d share_d clr_d conn_d
 + ph3_d ph2_d ph1_d ph0_d leg7_d leg6_d leg5_d leg4_d leg3_d leg2_d leg1_d leg0_d finished_d finished
 + level=1.8
-.model edges dac_bridge (out_low=0 out_high={level} t_rise=2n t_fall=2n)
+.model edges dac_bridge (out_low=0 out_high={level} out_undef=0 t_rise=2n t_fall=2n)
 abr [ rst_d set_d bit_d share_d clr_d conn_d ph3_d ph2_d ph1_d ph0_d
 + leg7_d leg6_d leg5_d leg4_d leg3_d leg2_d leg1_d leg0_d finished_d ]
 + [ rst_s set_s bit_s share_s clr_s conn_s ph3_s ph2_s ph1_s ph0_s

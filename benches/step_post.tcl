@@ -2,9 +2,9 @@ source [file join [file dirname [info script]] .. scripts stepmeas.tcl]
 
 # figures of one circuit of the run, under the given suffix
 proc report {values suffix} {
-    set values [stepmeas::drop_probe $values $suffix {tconn tcross tconn_d gain charge}]
+    set values [stepmeas::drop_probe $values $suffix {tconn tcross tap_delay gain charge}]
     set result [stepmeas::step $values $suffix]
-    foreach name {tconn_d gain charge charge_end time_end} {
+    foreach name {tap_delay gain charge charge_end time_end} {
         if {![dict exists $values $name$suffix]} {
             error "no $name$suffix lines in the run log"
         }
@@ -13,7 +13,7 @@ proc report {values suffix} {
     dict set result ianalog_ua [expr {1e6 * [stepmeas::average_current [dict get $values charge$suffix] \
         $conn [lindex [dict get $values charge_end$suffix] 0] [lindex [dict get $values time_end$suffix] 0]]}]
     dict set result gain_g [stepmeas::mean [dict get $values gain$suffix]]
-    dict set result tap_span_clocks [stepmeas::tap_span $conn [dict get $values tconn_d$suffix] 62.5e-9]
+    dict set result tap_span_clocks [stepmeas::tap_span [dict get $values tap_delay$suffix] 62.5e-9]
     return $result
 }
 

@@ -39,27 +39,24 @@ let k = 1
 let going = 1
 while going
   let tc = -1
-  meas tran tc when v(xlow.conn)=$&half rise=$&k
+  meas tran tc when v(xlow.conn)=$&half rise=$&k td=1u
   if tc < 0
     let going = 0
   else
     let tx = -1
     meas tran tx when dv=0 fall=1 td=$&tc
     let tcd = -1
-    meas tran tcd when v(xlow.xcore.conn_d)=$&half rise=$&k
-    let before = tcd - 5n
-    let after = tcd + 5n
-    let vb = -1
-    let va = -1
-    meas tran vb find v(xlow.xcore.vdis) at=$&before
-    meas tran va find v(xlow.xcore.top) at=$&after
-    let g = va/vb
+    meas tran tcd when v(xlow.xcore.conn_d)=$&half rise=$&k td=1u
+    let delay = tcd - tc
+    let ahead = (time gt tcd - 200n) * (time lt tcd)
+    let behind = (time gt tcd) * (time lt tcd + 200n)
+    let g = vecmax(v(xlow.xcore.top)*behind)/vecmax(v(xlow.xcore.vdis)*ahead)
     let q = -1
     meas tran q integ i(vdd_low) from=0 to=$&tc
     let q = -q
     echo "tconn_low = $&tc"
     echo "tcross_low = $&tx"
-    echo "tconn_d_low = $&tcd"
+    echo "tap_delay_low = $&delay"
     echo "gain_low = $&g"
     echo "charge_low = $&q"
     let k = k + 1
@@ -78,27 +75,24 @@ let k = 1
 let going = 1
 while going
   let tc = -1
-  meas tran tc when v(xhigh.conn)=$&half rise=$&k
+  meas tran tc when v(xhigh.conn)=$&half rise=$&k td=1u
   if tc < 0
     let going = 0
   else
     let tx = -1
     meas tran tx when dv=0 fall=1 td=$&tc
     let tcd = -1
-    meas tran tcd when v(xhigh.xcore.conn_d)=$&half rise=$&k
-    let before = tcd - 5n
-    let after = tcd + 5n
-    let vb = -1
-    let va = -1
-    meas tran vb find v(xhigh.xcore.vdis) at=$&before
-    meas tran va find v(xhigh.xcore.top) at=$&after
-    let g = va/vb
+    meas tran tcd when v(xhigh.xcore.conn_d)=$&half rise=$&k td=1u
+    let delay = tcd - tc
+    let ahead = (time gt tcd - 200n) * (time lt tcd)
+    let behind = (time gt tcd) * (time lt tcd + 200n)
+    let g = vecmax(v(xhigh.xcore.top)*behind)/vecmax(v(xhigh.xcore.vdis)*ahead)
     let q = -1
     meas tran q integ i(vdd_high) from=0 to=$&tc
     let q = -q
     echo "tconn_high = $&tc"
     echo "tcross_high = $&tx"
-    echo "tconn_d_high = $&tcd"
+    echo "tap_delay_high = $&delay"
     echo "gain_high = $&g"
     echo "charge_high = $&q"
     let k = k + 1

@@ -59,3 +59,6 @@ A deck's own vdd overrides the corner
 
 Time reversal in the co-simulation
    The Icarus co-simulation cannot step back, and ngspice printed "time reversal" errors wherever it rejected an analog step after the logic had already advanced (at the first clock edge and where the counter stopped). The d_cosim model is declared irreversible, so that it runs only on accepted steps, and its output delay is raised so that a shortened step still ends after the logic's time.
+
+Bench vectors moved bit as set fell
+   The first DAC vectors changed bit in the gap between set and share, on the same edge where set fell. The local decode (set and bit for the high switch, set and not bit for the low one) then glitched, and in one mismatch sample of thirty at tt it pulled C1 from 1.8 V to 1.57 V at code 511, which read as a DNL of 29.5 LSB. The vectors now move bit only in the gap after share, as the sequencer does, and a test checks that bit never moves at an edge of set. The DAC relies on this rule, which the logic bench also checks.

@@ -9,28 +9,20 @@ proc dacseq::conversion {code {hold 16}} {
     }
     set slots {}
     for {set i 0} {$i < 16} {incr i} {
-        lappend slots [list 1 0 0 0]
+        lappend slots [list 1 0 [expr {$code & 1}] 0]
     }
+
+    # bit moves only in the gap after share, so the set decode never sees it move
     for {set k 0} {$k < 10} {incr k} {
         set b [expr {($code >> $k) & 1}]
+        set next [expr {$k < 9 ? ($code >> ($k + 1)) & 1 : 0}]
         for {set i 0} {$i < 7} {incr i} { lappend slots [list 0 1 $b 0] }
         lappend slots [list 0 0 $b 0]
         for {set i 0} {$i < 7} {incr i} { lappend slots [list 0 0 $b 1] }
-        lappend slots [list 0 0 $b 0]
+        lappend slots [list 0 0 $next 0]
     }
     for {set i 0} {$i < $hold} {incr i} {
         lappend slots [list 0 0 0 0]
-    }
-
-    # bit moves in the gap before set rises, so the set decode never sees an old bit
-    set next 0
-    for {set i [expr {[llength $slots] - 1}]} {$i >= 0} {incr i -1} {
-        lassign [lindex $slots $i] r s b h
-        if {$s} {
-            set next $b
-        } elseif {!$h} {
-            lset slots $i [list $r $s $next $h]
-        }
     }
     return $slots
 }

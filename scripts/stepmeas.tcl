@@ -144,11 +144,10 @@ proc stepmeas::average_current {charges conn charge_end time_end} {
 }
 
 # spread of the conn delays over the taps used, in clocks
-proc stepmeas::tap_span {conn delayed clock} {
-    if {[llength $conn] == 0 || [llength $conn] != [llength $delayed]} {
-        error "[llength $conn] conn edges but [llength $delayed] delayed edges"
+proc stepmeas::tap_span {delays clock} {
+    if {[llength $delays] == 0} {
+        error "no tap delays"
     }
-    set delays [lmap a $conn b $delayed {expr {$b - $a}}]
     set delays [lsort -real $delays]
     return [expr {([lindex $delays end] - [lindex $delays 0]) / $clock}]
 }

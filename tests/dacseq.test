@@ -19,16 +19,21 @@ test dacseq-3 "set and share never overlap" -body {
     set bad
 } -result 0
 
-test dacseq-4 "bit is stable while set is high and moves before it" -body {
+test dacseq-4 "bit never moves at an edge of set or while set is high" -body {
     set slots [dacseq::conversion 341]
     set bad 0
     for {set i 1} {$i < [llength $slots]} {incr i} {
         lassign [lindex $slots [expr {$i - 1}]] r0 s0 b0 h0
         lassign [lindex $slots $i] r1 s1 b1 h1
-        if {$s1 && $b1 != $b0} { incr bad }
+        if {$b1 != $b0 && ($s0 || $s1)} { incr bad }
     }
     set bad
 } -result 0
+
+test dacseq-4b "the gap between set and share keeps the bit" -body {
+    set slots [dacseq::conversion 511]
+    lindex $slots [expr {16 + 16 * 8 + 7}] 2
+} -result 1
 
 test dacseq-5 "the code read back from the set slots" -body {
     set slots [dacseq::conversion 612]

@@ -115,13 +115,13 @@ test stepmeas-24 "a run that ends before its first conn fails" -body {
 } -returnCodes error -match glob -result "the run ends at*"
 
 test stepmeas-25 "tap span in clocks, in either order" -body {
-    list [format %.3f [stepmeas::tap_span {0 1e-6 2e-6} {10e-9 1.0725e-6 2.03e-6} 62.5e-9]] \
-         [format %.3f [stepmeas::tap_span {0 1e-6 2e-6} {72.5e-9 1.01e-6 2.03e-6} 62.5e-9]]
+    list [format %.3f [stepmeas::tap_span {10e-9 72.5e-9 30e-9} 62.5e-9]] \
+         [format %.3f [stepmeas::tap_span {72.5e-9 10e-9 30e-9} 62.5e-9]]
 } -result {1.000 1.000}
 
-test stepmeas-26 "unpaired tap edges fail" -body {
-    stepmeas::tap_span {0 1} {1} 62.5e-9
-} -returnCodes error -match glob -result "2 conn edges but 1*"
+test stepmeas-26 "no tap delays fail" -body {
+    stepmeas::tap_span {} 62.5e-9
+} -returnCodes error -result "no tap delays"
 
 test stepmeas-27 "mean of nothing fails" -body {
     stepmeas::mean {}

@@ -23,7 +23,34 @@ The six leaves are xschem schematics in `xschem/`, the core that joins them is `
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists (no block is drawn yet), from `signoff run signoff/mitdrop.toml` on 2026-12-21 unless another command is named. Limits are the specification's.
+
+| row | figure | limit | status |
+|---|---|---|---|
+| step_typical | counter ratio against crossing-time ratio 0.077% at tt | 1% | met |
+| step_corners | 0.077% (tt), 0.075% (ss_cold), 0.34% (ff_hot) | 1% | met |
+| ratio_supply | ratio at 1.62 V against 1.98 V, 1.19% at tt | 3% | met |
+| analog_current | 2.39 uA at tt, 1.8 V (1.92 uA ss_cold, 4.08 uA ff_hot) | 8 uA | met |
+| detector_offset | sigma 2.02 mV over 50 seeds at tt | 3 mV | met |
+| bias_startup | 9.04 us from the start of a 10 us ramp, worst at ss_cold | 15 us | met |
+| cross_monotonic | 7 of 7 rising steps at every corner, supply and temperature | 7 | met |
+| cross_512 | 13.5 us (tt) and 14.1 us (ss_cold) at 70 C and 1.98 V; 29.1 to 2921 us elsewhere | 25 us to 4 ms | not met, pending |
+| dac_dnl | DNL at the major carries over 30 seeds, see the CI run | 1 LSB | see below |
+| line_regulation, model_agreement | model not built | 1.5 %/V, 3% | pending |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs (`make logic-bench`) | 0 | met |
+| flow_* | flow not run | | pending |
+
+The step figures are for one group of four repeats, with the select chosen by a first discharge so that the crossing lies near 200 us (4 at tt, 7 at ss_cold, 0 at ff_hot). The charge-sharing gain g at conn was 0.953 at tt and 0.971 at ff_hot. The 16 phase taps span 1.17 clocks at ff_hot, 1.55 at tt and 2.32 at ss_cold (`signoff sim signoff/mitdrop.toml phase`).
+
+The stack unit is three pfet_01v8 (W = 0.5 um, L = 0.15 um) in parallel in each of its two diode-connected devices. `make unit` gives, at tt and a threshold of 0.18 V:
+
+| temperature | Vs at the threshold | current at the threshold |
+|---|---|---|
+| 0 C | 70.8 mV | 7.94 pA |
+| 27 C | 80.5 mV | 68.1 pA |
+| 70 C | 100.5 mV | 964 pA |
+
+The code-512 crossing time spans 119x (tt), 204x (ss) and 65x (ff) from 0 C and 1.62 V to 70 C and 1.98 V in `make unit`, against a window of 160x, so the short end of cross_512 cannot be met at ss with a select in steps of 2x.
 
 ## Use
 
