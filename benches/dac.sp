@@ -17,7 +17,7 @@ xdut vdd 0 rst set bit share vdis mitdrop_dac
 xload vdd 0 vdis 0 vdd vdd vdd vdd vdd 0 0 0 0 top mitdrop_stack
 
 .control
-tran 500n 768.1u
+tran 20n 768.1u
 
 * conversion k is sampled 8 clocks before its end
 let vout = vector(64)

@@ -109,4 +109,64 @@ Logic of a step
 Figures
 -------
 
-FIGURES_TABLE
+The figures are from the schematic netlists with estimated wire loads, from the CI run of 2026-12-21 (``signoff run signoff/mitdrop.toml``) unless another command is named. The CPU times were taken with eight runs sharing eight cores. No block is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - counter ratio against crossing-time ratio, one group
+     - 0.077%
+     - 0.075%
+     - 0.34%
+     - 1%
+   * - analog current over the step
+     - 2.39 uA
+     - 1.92 uA
+     - 4.08 uA
+     - 8 uA at tt
+   * - select chosen by the step bench
+     - 4
+     - 7
+     - 0
+     -
+   * - charge-sharing gain g at conn
+     - 0.960
+     - 0.895
+     - 0.978
+     -
+   * - span of the 16 phase taps
+     - 1.55 clocks
+     - 2.32 clocks
+     - 1.17 clocks
+     - at least 1 clock
+   * - bias start from a 10 us ramp
+     - 8.05 us
+     - 9.04 us
+     - 5.90 us
+     - 15 us
+   * - idle current of bias, detector and divider
+     - 2.09 uA
+     - 1.72 uA
+     - 2.66 uA
+     -
+   * - ngspice CPU time of the step, per 1000 clocks
+     - 14.2 s
+     - 5.3 s
+     - 30 s
+     -
+   * - crossing at code 512, 70 C and 1.98 V
+     - 13.5 us
+     - 14.1 us
+     - 29.1 us
+     - 25 us to 4 ms
+
+At tt, the ratio at 1.62 V agrees with that at 1.98 V within 1.85% (limit 3%), with r = 464 and 380 so that r·VDD agrees within 0.7 mV. The detector's offset sigma is 2.02 mV over 50 seeds at tt (limit 3 mV), and its rise from a cleared input at 70 mV of overdrive is 0.15 us at every corner (0.16 us at ss_cold with 60 mV), against T_arm of 4 us.
+
+The DAC's largest DNL at the major carries is 0.55 LSB over 30 mismatch seeds at tt (limit 1 LSB), and its C1 to C2 ratio error lies within -0.029% and 0.057% (sigma 0.024%).
+
+The detector's noise has not been estimated yet.

@@ -18,6 +18,9 @@ K of 1/9 failed the one-Vs margin at ff
 Coarse steps broke monotonicity at 70 C
    The cross bench first ran every code with a maximum step of 4 us against crossings near 11 us, and found 6, 5 and 4 rising steps at tt, ss_cold and ff_hot (70 C, 1.98 V). A probe at code 512 now sets the window to 1.5 times its crossing plus the sequence time, and every case gives 7 of 7.
 
+Short end of cross_512 missed (attempt 1 of 3)
+   With the unit chosen for the smallest span (W = 0.5 um, L = 0.15 um, the narrowest geometry that carries a usable current), K = 1/10 and the select rule at 1.8 V and 35 C (t512 nearest 125 us, which keeps the widest cold ratio of 19.6x below 3.5 ms), the crossing at code 512 and 70 C, 1.98 V was 13.5 us at tt and 14.1 us at ss_cold against 25 us, and 29.1 us at ff_hot (signoff run of 2026-12-21). ``make unit`` gives a span of 119x at tt, 204x at ss and 65x at ff from 0 C, 1.62 V to 70 C, 1.98 V, where the window is 160x and a 2x select step leaves about 80x for a guaranteed landing. The span at ss exceeds the window outright, so no target meets both ends there. The row stays pending. Vs at the top start is 115 to 147 mV at tt (against 60 to 85 mV in the plan), so the stack is near moderate inversion at the highest codes, which the model will have to take from the simulated curve.
+
 Multi-finger PMOS stopped the simulator
    pfet_01v8 with W = 4 um and nf = 4 or nf = 8 stops ngspice with the BSIM4 fatal error "Vsat at current temperature is not positive". Ratioed devices are repeated single-finger instances (detector and bias), and the stack legs use the kit device's mult.
 
@@ -29,6 +32,9 @@ Wire estimate unbalanced the top plates
 
 Dummy switch leaked into vdis when hot
    The dummy of the set-high switch on vdis had its far end on vdd. Its PMOS, with its gate at vdd, pushed 345 pA into vdis at tt and 35 C and 2.3 nA at 70 C, against a stack current of a few nA at ff_hot, so selects 1 and 2 never crossed at ff_hot in the cross bench. The dummy's far end is now on vss.
+
+Coarse steps made a false DNL
+   With a maximum step of 500 ns the dac bench gave 1.07 LSB at code 512 in one of thirty mismatch samples (sample 20, ratio error 0.29% where the others lay within 0.08%). The step that crossed the opening of the share switch moved 1.15 mV from C1 to vdis, which no charge in the circuit accounts for. The same sample with a maximum step of 20 ns gave no such jump (0.90018 V at code 512 against 0.90137 V), so the bench now runs with 20 ns steps.
 
 Detector and bias
 -----------------
@@ -58,7 +64,19 @@ A deck's own vdd overrides the corner
    A ``.param vdd`` line in a deck replaces the value signoff sets for the corner. Decks that run at the corner carry no such line.
 
 Time reversal in the co-simulation
-   The Icarus co-simulation cannot step back, and ngspice printed "time reversal" errors wherever it rejected an analog step after the logic had already advanced (at the first clock edge and where the counter stopped). The d_cosim model is declared irreversible, so that it runs only on accepted steps, and its output delay is raised so that a shortened step still ends after the logic's time.
+   The Icarus co-simulation cannot step back. ngspice printed "time reversal" errors wherever it shortened an analog step after the logic had already run to its end, at the first clock edge and at the end of each discharge, where det falls and the outputs change two clocks later. With the default output delay there were 9 such errors in the first millisecond of the tt step, and 2 to 8 with the d_cosim model declared irreversible. A shortened step restarts at the logic's time plus a third of the output delay, so the delay was raised to 200 ns (a fixed lag on every logic output, which cancels in the differences of counts), and the first millisecond then ran with none at 100, 200 and 300 ns.
+
+Coarse analog steps blurred the count
+   The counter reads det through an adc_bridge, which sees it only at analog time points. With a maximum step of 0.5 to 1 us the counter ratio of one repeat at tt differed from the crossing-time ratio by 1.2 to 3.4%, against 0.1 to 0.4% with a maximum step of one clock (62.5 ns). The step benches keep the one-clock step. The kit devices' bypass option made the run 22% faster but moved the simulated ratio itself by several percent, so it is not used.
+
+The simulated ratio depends on the time steps
+   n1 - n2 is only 4% of n1, so an error of 0.1% in one crossing time moves the ratio by 2.5%. Runs of the same circuit whose time steps differ gave ratios that differ by up to 2% without the kit's bypass option (and by several percent with it), while the counter and the crossing times within one run agree within 0.4%. ratio_supply compares two circuits in one run, which share their time steps, and read 1.19% and 1.85% in two runs that differed only in how the bench's bridges started. The margin to its 3% limit is therefore smaller than it looks, and a tighter tolerance for that bench is worth its CPU time once the model can take over the long records.
+
+A bridge that starts unknown sat at the threshold
+   dac_bridge drives an unknown input to half the supply, which is exactly the threshold at which the benches find conn's edges. In the supply bench the conn node sat there for the first 200 ns and gave 45 false rising edges. The bridges now drive unknown as low, and the edges are searched from 1 us.
+
+Six-digit times lost the gain and the tap delays
+   Values passed to meas by text carry six digits, so at 15 ms a time is known to 10 ns only. The first gain and tap-delay figures at ss_cold, taken 5 ns either side of conn, were meaningless (a gain of -0.1). Both are now taken from vectors: the tap delay as the difference of the two edge times, and g as the peak of the stack node in the 200 ns after conn over vdis in the 200 ns before.
 
 Bench vectors moved bit as set fell
    The first DAC vectors changed bit in the gap between set and share, on the same edge where set fell. The local decode (set and bit for the high switch, set and not bit for the low one) then glitched, and in one mismatch sample of thirty at tt it pulled C1 from 1.8 V to 1.57 V at code 511, which read as a DNL of 29.5 LSB. The vectors now move bit only in the gap after share, as the sequencer does, and a test checks that bit never moves at an edge of set. The DAC relies on this rule, which the logic bench also checks.

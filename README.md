@@ -23,24 +23,24 @@ The six leaves are xschem schematics in `xschem/`, the core that joins them is `
 
 ## Results
 
-Every figure below is from the schematic netlists (no block is drawn yet), from `signoff run signoff/mitdrop.toml` on 2026-12-21 unless another command is named. Limits are the specification's.
+Every figure below is from the schematic netlists (no block is drawn yet), from the CI run (`.ci/run`, which calls `signoff run signoff/mitdrop.toml`) of 2026-12-21 on a clean clone, unless another command is named. Limits are the specification's.
 
 | row | figure | limit | status |
 |---|---|---|---|
 | step_typical | counter ratio against crossing-time ratio 0.077% at tt | 1% | met |
 | step_corners | 0.077% (tt), 0.075% (ss_cold), 0.34% (ff_hot) | 1% | met |
-| ratio_supply | ratio at 1.62 V against 1.98 V, 1.19% at tt | 3% | met |
+| ratio_supply | ratio at 1.62 V against 1.98 V, 1.85% at tt | 3% | met |
 | analog_current | 2.39 uA at tt, 1.8 V (1.92 uA ss_cold, 4.08 uA ff_hot) | 8 uA | met |
 | detector_offset | sigma 2.02 mV over 50 seeds at tt | 3 mV | met |
 | bias_startup | 9.04 us from the start of a 10 us ramp, worst at ss_cold | 15 us | met |
 | cross_monotonic | 7 of 7 rising steps at every corner, supply and temperature | 7 | met |
 | cross_512 | 13.5 us (tt) and 14.1 us (ss_cold) at 70 C and 1.98 V; 29.1 to 2921 us elsewhere | 25 us to 4 ms | not met, pending |
-| dac_dnl | DNL at the major carries over 30 seeds, see the CI run | 1 LSB | see below |
+| dac_dnl | largest DNL at the major carries 0.55 LSB over 30 seeds at tt; systematic ratio error within -0.029% to 0.057% | 1 LSB | met |
 | line_regulation, model_agreement | model not built | 1.5 %/V, 3% | pending |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs (`make logic-bench`) | 0 | met |
 | flow_* | flow not run | | pending |
 
-The step figures are for one group of four repeats, with the select chosen by a first discharge so that the crossing lies near 200 us (4 at tt, 7 at ss_cold, 0 at ff_hot). The charge-sharing gain g at conn was 0.953 at tt and 0.971 at ff_hot. The 16 phase taps span 1.17 clocks at ff_hot, 1.55 at tt and 2.32 at ss_cold (`signoff sim signoff/mitdrop.toml phase`).
+The simulated ratio itself moves by about 1% between runs whose time steps differ (1.19% and 1.85% for ratio_supply in two runs that differed only in the bench's start-up), so ratio_supply is met with less margin than it seems. The step figures are for one group of four repeats, with the select chosen by a first discharge so that the crossing lies near 200 us (4 at tt, 7 at ss_cold, 0 at ff_hot). The charge-sharing gain g at conn (peak of the stack node after conn over vdis before) was 0.960 at tt, 0.895 at ss_cold (select 7) and 0.978 at ff_hot. The 16 phase taps span 1.17 clocks at ff_hot, 1.55 at tt and 2.32 at ss_cold (`signoff sim signoff/mitdrop.toml phase`).
 
 The stack unit is three pfet_01v8 (W = 0.5 um, L = 0.15 um) in parallel in each of its two diode-connected devices. `make unit` gives, at tt and a threshold of 0.18 V:
 
