@@ -36,6 +36,12 @@ Dummy switch leaked into vdis when hot
 Coarse steps made a false DNL
    With a maximum step of 500 ns the dac bench gave 1.07 LSB at code 512 in one of thirty mismatch samples (sample 20, ratio error 0.29% where the others lay within 0.08%). The step that crossed the opening of the share switch moved 1.15 mV from C1 to vdis, which no charge in the circuit accounts for. The same sample with a maximum step of 20 ns gave no such jump (0.90018 V at code 512 against 0.90137 V), so the bench now runs with 20 ns steps.
 
+Phase taps
+----------
+
+Delay line too fast at ff_hot
+   With delay stages of two inverters at L = 2 um the 16 taps spanned 52.9 ns at ff_hot, 0.85 of a clock, against at least one clock (``signoff sim signoff/mitdrop.toml phase --corner ff_hot``). The stage devices went to L = 2.4 um, which gives 1.17 clocks at ff_hot, 1.55 at tt and 2.32 at ss_cold.
+
 Detector and bias
 -----------------
 
@@ -77,6 +83,12 @@ A bridge that starts unknown sat at the threshold
 
 Six-digit times lost the gain and the tap delays
    Values passed to meas by text carry six digits, so at 15 ms a time is known to 10 ns only. The first gain and tap-delay figures at ss_cold, taken 5 ns either side of conn, were meaningless (a gain of -0.1). Both are now taken from vectors: the tap delay as the difference of the two edge times, and g as the peak of the stack node in the 200 ns after conn over vdis in the 200 ns before.
+
+A shared measurement script was read as a netlist
+   The step and supply benches first called their measurement loop as an ngspice script found on the source path. ngspice read the file as a circuit ("No circuit loaded") and the first full run of the step bench lost its figures after nine minutes of simulation. The loop is now written in each deck's own control section.
+
+Tests leaked a temporary folder into each other
+   Run in one interpreter, the logic tests changed and then deleted tcltest's temporary folder, and the tests that followed in other files could not write their inputs. Each test file now runs in its own interpreter.
 
 Bench vectors moved bit as set fell
    The first DAC vectors changed bit in the gap between set and share, on the same edge where set fell. The local decode (set and bit for the high switch, set and not bit for the low one) then glitched, and in one mismatch sample of thirty at tt it pulled C1 from 1.8 V to 1.57 V at code 511, which read as a DNL of 29.5 LSB. The vectors now move bit only in the gap after share, as the sequencer does, and a test checks that bit never moves at an edge of set. The DAC relies on this rule, which the logic bench also checks.
