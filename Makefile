@@ -11,9 +11,9 @@ netlist: $(NETLISTS)
 
 vectors: build/benches/dac.vec
 
-build/benches/dac.vec: scripts/dacseq.tcl
+build/benches/dac.vec: measure/dacseq.tcl
 	@mkdir -p $(@D)
-	tclsh scripts/dacseq.tcl $@
+	tclsh measure/dacseq.tcl $@
 
 # the whole circuit at typical, one step with its counts, ratio and current
 step: all

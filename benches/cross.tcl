@@ -1,5 +1,5 @@
 set here [file dirname [info script]]
-source [file join $here cross measure.tcl]
+source [file join $here .. measure crossing.tcl]
 source [file join $here cross deck.tcl]
 
 # select target at 1.8 V and 35 C, from the unit characterisation: with the widest

@@ -1,6 +1,6 @@
 mitdrop dac linearity at the major carries
 
-* vectors written by scripts/dacseq.tcl (make vectors): rst set bit share
+* vectors written by measure/dacseq.tcl (make vectors): rst set bit share
 aseq [ rst_d set_d bit_d share_d ] seq
 .model seq d_source (input_file="$ROOT/build/benches/dac.vec")
 .model bridge dac_bridge (out_low=0 out_high={vdd} t_rise=2n t_fall=2n)

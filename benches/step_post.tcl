@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] .. scripts stepmeas.tcl]
+source [file join [file dirname [info script]] .. measure stepmeas.tcl]
 
 # figures of one circuit of the run, under the given suffix
 proc report {values suffix} {

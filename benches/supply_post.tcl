@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] .. scripts stepmeas.tcl]
+source [file join [file dirname [info script]] .. measure stepmeas.tcl]
 
 if {![info exists env(SIGNOFF_DIR)]} {
     puts stderr "supply: SIGNOFF_DIR is not set"

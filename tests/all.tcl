@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-configure -testdir [file dirname [file normalize [info script]]] {*}$argv
+set root [file dirname [file dirname [file normalize [info script]]]]
 set totals {0 0}
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests
@@ -9,8 +9,18 @@ proc ::tcltest::cleanupTestsHook {} {
     # counts are running totals, so the last call holds them all
     set totals [list $numTests(Passed) $numTests(Failed)]
 }
-runAllTests
-puts "tcl: [lindex $totals 0] passed, [lindex $totals 1] failed"
-if {[lindex $totals 1] > 0 || [lindex $totals 0] == 0} {
+
+# the logic tests here, the measurement code's tests beside it
+set passed 0
+set failed 0
+foreach folder [list [file join $root tests] [file join $root measure]] {
+    configure -testdir $folder {*}$argv
+    runAllTests
+    incr passed [lindex $totals 0]
+    incr failed [lindex $totals 1]
+    set totals {0 0}
+}
+puts "tcl: $passed passed, $failed failed"
+if {$failed > 0 || $passed == 0} {
     exit 1
 }

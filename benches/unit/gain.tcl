@@ -1,5 +1,5 @@
 set here [file dirname [info script]]
-source [file join $here .. cross measure.tcl]
+source [file join $here .. .. measure crossing.tcl]
 source [file join $here .. cross deck.tcl]
 
 set root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]

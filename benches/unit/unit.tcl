@@ -1,6 +1,6 @@
 set here [file dirname [info script]]
-source [file join $here .. cross measure.tcl]
-source [file join $here curve.tcl]
+source [file join $here .. .. measure crossing.tcl]
+source [file join $here .. .. measure curve.tcl]
 
 set root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set library [file join $root sky130A libs.tech combined sky130.lib.spice]

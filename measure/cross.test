@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches cross measure.tcl]
+source [file join $root measure crossing.tcl]
 source [file join $root benches cross deck.tcl]
 
 proc cross_test_file {name text} {

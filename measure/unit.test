@@ -2,8 +2,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches cross measure.tcl]
-source [file join $root benches unit curve.tcl]
+source [file join $root measure crossing.tcl]
+source [file join $root measure curve.tcl]
 
 # I = I0 exp(V/Vs) on the sweep grid of the unit decks
 proc unit_exponential {scale slope} {

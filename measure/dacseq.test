@@ -1,6 +1,6 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
-source [file join [file dirname [info script]] .. scripts dacseq.tcl]
+source [file join [file dirname [info script]] dacseq.tcl]
 
 test dacseq-1 "a conversion is 192 clock slots" -body {
     llength [dacseq::conversion 0]

@@ -1,6 +1,6 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
-source [file join [file dirname [info script]] .. scripts stepmeas.tcl]
+source [file join [file dirname [info script]] stepmeas.tcl]
 
 test stepmeas-1 "sums split by discharge" -body {
     stepmeas::sums {10 8 5 12 9 6}
