@@ -6,8 +6,7 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -1200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -1160 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -1120 0 0 {name=p3 lab=vdis}
-C {devices/ipin.sym} -400 -1080 0 0 {name=p4 lab=conn}
+C {devices/iopin.sym} -400 -680 0 0 {name=p14 lab=node}
 C {devices/ipin.sym} -400 -1040 0 0 {name=p5 lab=clr}
 C {devices/ipin.sym} -400 -1000 0 0 {name=p6 lab=leg_en0}
 C {devices/ipin.sym} -400 -960 0 0 {name=p7 lab=leg_en1}
@@ -17,28 +16,6 @@ C {devices/ipin.sym} -400 -840 0 0 {name=p10 lab=leg_en4}
 C {devices/ipin.sym} -400 -800 0 0 {name=p11 lab=leg_en5}
 C {devices/ipin.sym} -400 -760 0 0 {name=p12 lab=leg_en6}
 C {devices/ipin.sym} -400 -720 0 0 {name=p13 lab=leg_en7}
-C {devices/iopin.sym} -400 -680 0 0 {name=p14 lab=top}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -1200 0 0 {name=MTN L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -1230 0 0 {name=l1 sig_type=std_logic lab=vdis}
-C {devices/lab_pin.sym} -20 -1200 0 0 {name=l2 sig_type=std_logic lab=conn}
-C {devices/lab_pin.sym} 20 -1170 0 0 {name=l3 sig_type=std_logic lab=top}
-C {devices/lab_pin.sym} 20 -1200 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1200 0 0 {name=MTP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -1230 0 0 {name=l5 sig_type=std_logic lab=vdis}
-C {devices/lab_pin.sym} 180 -1200 0 0 {name=l6 sig_type=std_logic lab=conn_b}
-C {devices/lab_pin.sym} 220 -1170 0 0 {name=l7 sig_type=std_logic lab=top}
-C {devices/lab_pin.sym} 220 -1200 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {conn gate W=1 L=0.15: top is within 2 mV of vdis 20 ns after conn at ss_cold} 300 -1240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -1200 0 0 {name=MICP L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -1230 0 0 {name=l9 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 -1200 0 0 {name=l10 sig_type=std_logic lab=conn}
-C {devices/lab_pin.sym} 620 -1170 0 0 {name=l11 sig_type=std_logic lab=conn_b}
-C {devices/lab_pin.sym} 620 -1200 0 0 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -1080 0 0 {name=MICN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -1110 0 0 {name=l13 sig_type=std_logic lab=conn_b}
-C {devices/lab_pin.sym} 580 -1080 0 0 {name=l14 sig_type=std_logic lab=conn}
-C {devices/lab_pin.sym} 620 -1050 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 -1080 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -1200 0 0 {name=MIRP L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -1230 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 -1200 0 0 {name=l18 sig_type=std_logic lab=clr}
@@ -49,22 +26,19 @@ C {devices/lab_pin.sym} 820 -1110 0 0 {name=l21 sig_type=std_logic lab=clr_b}
 C {devices/lab_pin.sym} 780 -1080 0 0 {name=l22 sig_type=std_logic lab=clr}
 C {devices/lab_pin.sym} 820 -1050 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 -1080 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {local inverters, minimum size: they drive only gates} 900 -1240 0 0 0.3 0.3 {}
+T {local inverter, minimum size: it drives only gates} 900 -1240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -1200 0 0 {name=MCT L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -1230 0 0 {name=l25 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 1320 -1230 0 0 {name=l25 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} 1280 -1200 0 0 {name=l26 sig_type=std_logic lab=clr}
 C {devices/lab_pin.sym} 1320 -1170 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 -1200 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {top clear L=0.5: all off switches leak 6 pA from top at ff_hot and 0.22 V, against 10 nA of stack at select 1} 1400 -1240 0 0 0.3 0.3 {}
+T {node clear L=0.5: all off switches leak 6 pA from the node at ff_hot and 0.22 V, against 10 nA of stack at select 1} 1400 -1240 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1300 -1000 0 0 {name=cw_top m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 -1030 0 0 {name=l29 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 1300 -1030 0 0 {name=l29 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} 1300 -970 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1450 -1000 0 0 {name=cw_vdis m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1450 -1030 0 0 {name=l31 sig_type=std_logic lab=vdis}
-C {devices/lab_pin.sym} 1450 -970 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {estimated wire loads; cw_leg and cw_mid also stand for 0.5 fF of n-well a unit device} 1550 -1040 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=ME0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -630 0 0 {name=l33 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 20 -630 0 0 {name=l33 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l34 sig_type=std_logic lab=leg_en0}
 C {devices/lab_pin.sym} 20 -570 0 0 {name=l35 sig_type=std_logic lab=leg0}
 C {devices/lab_pin.sym} 20 -600 0 0 {name=l36 sig_type=std_logic lab=vss}
@@ -114,14 +88,14 @@ C {devices/lab_pin.sym} 800 -270 0 0 {name=l70 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 900 -300 0 0 {name=cw_mid0 m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 900 -330 0 0 {name=l71 sig_type=std_logic lab=mid0}
 C {devices/lab_pin.sym} 900 -270 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {leg of 1 unit: enable NMOS only, so no PMOS well junction sits on top; at minimum size leg 7 drops 0.9 mV at 0.22 V and ff_hot} 0 -680 0 0 0.3 0.3 {}
+T {leg of 1 unit: enable NMOS only, so no PMOS well junction sits on the node; at minimum size leg 7 drops 0.9 mV at 0.22 V and ff_hot} 0 -680 0 0 0.3 0.3 {}
 T {unit of 3 parallel W=0.5 L=0.15: narrow short pfet_01v8 has the lowest |Vth| and the narrowest t512 span; 120 pA at 0.18 V and 35 C (tt)} 250 -450 0 0 0.3 0.3 {}
 T {3 devices a unit so the 125 us select target needs 3 units at ff and 61 at ss, inside 1 to 128} 250 -310 0 0 0.3 0.3 {}
 T {wells on own sources; units of a leg share mid; mult only here, where no pair must match} 250 -270 0 0 0.3 0.3 {}
 T {clear = clr or not leg_en: a disabled leg stays grounded; L=0.5 as the top clear} 450 -180 0 0 0.3 0.3 {}
 T {NAND minimum size: it drives two clear gates} 600 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=ME1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -630 0 0 {name=l73 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 1020 -630 0 0 {name=l73 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} 980 -600 0 0 {name=l74 sig_type=std_logic lab=leg_en1}
 C {devices/lab_pin.sym} 1020 -570 0 0 {name=l75 sig_type=std_logic lab=leg1}
 C {devices/lab_pin.sym} 1020 -600 0 0 {name=l76 sig_type=std_logic lab=vss}
@@ -173,7 +147,7 @@ C {devices/lab_pin.sym} 1900 -330 0 0 {name=l111 sig_type=std_logic lab=mid1}
 C {devices/lab_pin.sym} 1900 -270 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {leg of 1 unit: mult=3 on both positions, switch and clear sizes as leg 0} 1000 -680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -600 0 0 {name=ME2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -630 0 0 {name=l113 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 2020 -630 0 0 {name=l113 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} 1980 -600 0 0 {name=l114 sig_type=std_logic lab=leg_en2}
 C {devices/lab_pin.sym} 2020 -570 0 0 {name=l115 sig_type=std_logic lab=leg2}
 C {devices/lab_pin.sym} 2020 -600 0 0 {name=l116 sig_type=std_logic lab=vss}
@@ -225,7 +199,7 @@ C {devices/lab_pin.sym} 2900 -330 0 0 {name=l151 sig_type=std_logic lab=mid2}
 C {devices/lab_pin.sym} 2900 -270 0 0 {name=l152 sig_type=std_logic lab=vss}
 T {leg of 2 units: mult=6 on both positions, switch and clear sizes as leg 0} 2000 -680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -600 0 0 {name=ME3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -630 0 0 {name=l153 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 3020 -630 0 0 {name=l153 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} 2980 -600 0 0 {name=l154 sig_type=std_logic lab=leg_en3}
 C {devices/lab_pin.sym} 3020 -570 0 0 {name=l155 sig_type=std_logic lab=leg3}
 C {devices/lab_pin.sym} 3020 -600 0 0 {name=l156 sig_type=std_logic lab=vss}
@@ -277,7 +251,7 @@ C {devices/lab_pin.sym} 3900 -330 0 0 {name=l191 sig_type=std_logic lab=mid3}
 C {devices/lab_pin.sym} 3900 -270 0 0 {name=l192 sig_type=std_logic lab=vss}
 T {leg of 4 units: mult=12 on both positions, switch and clear sizes as leg 0} 3000 -680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=ME4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 70 0 0 {name=l193 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 20 70 0 0 {name=l193 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l194 sig_type=std_logic lab=leg_en4}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l195 sig_type=std_logic lab=leg4}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l196 sig_type=std_logic lab=vss}
@@ -329,7 +303,7 @@ C {devices/lab_pin.sym} 900 370 0 0 {name=l231 sig_type=std_logic lab=mid4}
 C {devices/lab_pin.sym} 900 430 0 0 {name=l232 sig_type=std_logic lab=vss}
 T {leg of 8 units: mult=24 on both positions, switch and clear sizes as leg 0} 0 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=ME5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 70 0 0 {name=l233 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 1020 70 0 0 {name=l233 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l234 sig_type=std_logic lab=leg_en5}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l235 sig_type=std_logic lab=leg5}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=l236 sig_type=std_logic lab=vss}
@@ -381,7 +355,7 @@ C {devices/lab_pin.sym} 1900 370 0 0 {name=l271 sig_type=std_logic lab=mid5}
 C {devices/lab_pin.sym} 1900 430 0 0 {name=l272 sig_type=std_logic lab=vss}
 T {leg of 16 units: mult=48 on both positions, switch and clear sizes as leg 0} 1000 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=ME6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 70 0 0 {name=l273 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 2020 70 0 0 {name=l273 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} 1980 100 0 0 {name=l274 sig_type=std_logic lab=leg_en6}
 C {devices/lab_pin.sym} 2020 130 0 0 {name=l275 sig_type=std_logic lab=leg6}
 C {devices/lab_pin.sym} 2020 100 0 0 {name=l276 sig_type=std_logic lab=vss}
@@ -433,7 +407,7 @@ C {devices/lab_pin.sym} 2900 370 0 0 {name=l311 sig_type=std_logic lab=mid6}
 C {devices/lab_pin.sym} 2900 430 0 0 {name=l312 sig_type=std_logic lab=vss}
 T {leg of 32 units: mult=96 on both positions, switch and clear sizes as leg 0} 2000 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 100 0 0 {name=ME7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 70 0 0 {name=l313 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 3020 70 0 0 {name=l313 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} 2980 100 0 0 {name=l314 sig_type=std_logic lab=leg_en7}
 C {devices/lab_pin.sym} 3020 130 0 0 {name=l315 sig_type=std_logic lab=leg7}
 C {devices/lab_pin.sym} 3020 100 0 0 {name=l316 sig_type=std_logic lab=vss}
