@@ -16,10 +16,13 @@ proc setting {name} {
     return $::env($name)
 }
 
-# bench-only ideal start of C2, to tell the stack from the DAC
+# --alone: the stack is the only listed cell, on a kit MIM plate in place of the DAC
 set start dac
-if {[lsearch -exact $argv --ideal-start] >= 0} {
-    set start ideal
+foreach argument $argv {
+    switch -- $argument {
+        --alone {set start plate}
+        default {error "unknown argument: $argument"}
+    }
 }
 
 set folder [setting SIGNOFF_DIR]
@@ -28,31 +31,54 @@ set netlist [setting SIGNOFF_NETLIST]
 set vdd [setting SIGNOFF_VDD]
 set corner [setting SIGNOFF_CORNER]
 
-# the bench's cell list must bring the DAC and the divider along with the stack
 set chan [open $netlist r]
 set cells [read $chan]
 close $chan
-foreach name {mitdrop_stack mitdrop_dac mitdrop_divider} {
+set listed {mitdrop_stack mitdrop_dac mitdrop_divider mitdrop_bias mitdrop_detector}
+set includes {}
+if {$start eq "plate"} {
+    set listed {mitdrop_stack}
+    foreach name {mitdrop_divider mitdrop_bias mitdrop_detector} {
+        set path [file normalize build/xschem/$name.spice]
+        if {![file exists $path]} {
+            error "$path is missing, run make netlist"
+        }
+        lappend includes $path
+    }
+}
+foreach name $listed {
     if {![regexp -nocase -line "^\\.subckt\\s+$name\\s" $cells]} {
         error "$netlist has no subcircuit $name"
     }
 }
 
-# one discharge; returns the crossing time, or an empty string when top never crosses
+# one discharge; returns the crossing time, or an empty string when the node never crosses
+set cpu 0.0
 proc discharge {name code select supply moved {window {}}} {
-    global folder header netlist stop start
+    global folder header netlist stop start includes cpu
     set limit [expr {$window eq {} ? $stop : $window}]
     set deck [file join $folder $name.sp]
     set data [file join $folder $name.txt]
     set log [file join $folder $name.log]
-    file delete -force $data
+    set times [file join $folder $name.cpu]
+    file delete -force $data $times
     set chan [open $deck w]
-    puts $chan [cross::deck "cross $name" $header $netlist $code $select $limit $data $moved $start]
+    puts $chan [cross::deck "cross $name" $header $netlist $code $select $limit $data $moved $start $includes]
     close $chan
+
     # ngspice drops model check files in its working folder
-    if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2" -o "$3"} ngspice $folder $deck $log} message]} {
+    if {[catch {exec sh -c {cd "$1" && /usr/bin/time -f %U+%S -o "$4" ngspice -b "$2" -o "$3"} \
+            ngspice $folder $deck $log $times} message]} {
         error "ngspice failed on $deck: $message"
     }
+    set chan [open $times r]
+    set used [string trim [read $chan]]
+    close $chan
+    if {![regexp {^[0-9.]+\+[0-9.]+$} $used]} {
+        error "$times: no cpu time"
+    }
+    set cpu [expr {$cpu + $used}]
+
     if {![file exists $data]} {
         error "ngspice wrote no data for $deck, see $log"
     }
@@ -107,22 +133,22 @@ if {abs($ratio) > 0.4 && $neighbour >= 0 && $neighbour <= 7 && ![dict exists $ti
 puts stderr "$corner: select $select, [format %.1f [expr {[dict get $times $select] * 1e6}]] us at 1.8 V and 35 C"
 
 # forced codes at the corner's supply and temperature; a first run at code 512 sets
-# the window, because the step limit is a fixed fraction of it and the steps between
-# codes are as small as 0.03% of the crossing time
+# the window, because the step limit is a fixed fraction of it
 set probe [discharge probe512 512 $select $vdd {}]
 if {$probe eq {}} {
-    error "code 512: top did not cross vth within [expr {$stop * 1e3}] ms"
+    error "code 512: the node did not cross vth within [expr {$stop * 1e3}] ms"
 }
 set window [expr {[dict get [cross::sequence 512] conn_time] + max(20e-6, 1.5 * $probe)}]
 set crossings {}
 foreach code $codes {
     set time [discharge code$code $code $select $vdd {} $window]
     if {$time eq {}} {
-        error "code $code: top did not cross vth within [format %.1f [expr {$window * 1e6}]] us"
+        error "code $code: the node did not cross vth within [format %.1f [expr {$window * 1e6}]] us"
     }
     lappend crossings $time
     puts stderr "code $code: [format %.3f [expr {$time * 1e6}]] us"
 }
+puts stderr "$corner: ngspice cpu [format %.1f $cpu] s"
 
 puts "rising_steps = [cross::rising_steps $crossings]"
 puts "t512_us = [format %.3f [expr {[lindex $crossings end] * 1e6}]]"

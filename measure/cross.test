@@ -13,40 +13,40 @@ proc cross_test_file {name text} {
     return $path
 }
 
-# conn rises at 1 us, top shares to 0.8 V and falls linearly to 0 at 1001 us
+# conn rises at 1 us, the node shares to 0.8 V and falls linearly to 0 at 1001 us
 proc cross_discharge {vth {conn_at 1e-6}} {
     set times {0 0.9e-6}
-    set top {0 0}
+    set node {0 0}
     set conn {0 0}
     lappend times $conn_at [expr {$conn_at + 1e-9}]
-    lappend top 0 0.8
+    lappend node 0 0.8
     lappend conn 0 1.8
     for {set k 1} {$k <= 100} {incr k} {
         set time [expr {$conn_at + 1e-9 + $k * 10e-6}]
         lappend times $time
-        lappend top [expr {0.8 * (1.0 - $k / 100.0)}]
+        lappend node [expr {0.8 * (1.0 - $k / 100.0)}]
         lappend conn 1.8
     }
     set vths [lrepeat [llength $times] $vth]
-    return [dict create time $times v(top) $top v(vth) $vths v(conn) $conn]
+    return [dict create time $times v(node) $node v(vth) $vths v(conn) $conn]
 }
 
 test read-table-1 {columns by name} -body {
-    set path [cross_test_file good.txt " time v(top)\n 0 1\n 1e-6 0.5\n 2e-6 0.25\n"]
+    set path [cross_test_file good.txt " time v(node)\n 0 1\n 1e-6 0.5\n 2e-6 0.25\n"]
     set table [cross::read_table $path]
-    list [dict get $table time] [dict get $table v(top)]
+    list [dict get $table time] [dict get $table v(node)]
 } -result {{0 1e-6 2e-6} {1 0.5 0.25}}
 
 test read-table-2 {a garbled number fails} -body {
-    cross::read_table [cross_test_file garbled.txt " time v(top)\n 0 1\n 1e-6 0.5x\n 2e-6 0.25\n"]
+    cross::read_table [cross_test_file garbled.txt " time v(node)\n 0 1\n 1e-6 0.5x\n 2e-6 0.25\n"]
 } -returnCodes error -match glob -result {*not a number*}
 
 test read-table-2b {nan from a failed simulation fails} -body {
-    cross::read_table [cross_test_file nan.txt " time v(top)\n 0 1\n 1e-6 nan\n 2e-6 0.25\n"]
+    cross::read_table [cross_test_file nan.txt " time v(node)\n 0 1\n 1e-6 nan\n 2e-6 0.25\n"]
 } -returnCodes error -match glob -result {*not a number: nan}
 
 test read-table-3 {a short row fails} -body {
-    cross::read_table [cross_test_file short.txt " time v(top)\n 0 1\n 1e-6\n 2e-6 0.25\n"]
+    cross::read_table [cross_test_file short.txt " time v(node)\n 0 1\n 1e-6\n 2e-6 0.25\n"]
 } -returnCodes error -match glob -result {*expected 2 fields*}
 
 test read-table-4 {a missing file fails} -body {
@@ -66,7 +66,7 @@ test first-crossing-3 {no crossing fails} -body {
 } -returnCodes error -match glob -result {no fall crossing*}
 
 test crossing-time-1 {known crossing, measured from conn} -body {
-    # top falls 0.8 V in 1000 us, so it reaches 0.2 V 750 us after conn
+    # the node falls 0.8 V in 1000 us, so it reaches 0.2 V 750 us after conn
     format %.4f [expr {[cross::crossing_time [cross_discharge 0.2] 1.8] * 1e6}]
 } -result 750.0005
 
@@ -78,9 +78,9 @@ test crossing-time-3 {the time runs from conn, not from zero} -body {
     format %.4f [expr {[cross::crossing_time [cross_discharge 0.2 101e-6] 1.8] * 1e6}]
 } -result 750.0005
 
-test crossing-time-3b {a glitch of top before conn is ignored} -body {
+test crossing-time-3b {a glitch of the node before conn is ignored} -body {
     set table [cross_discharge 0.2]
-    dict set table v(top) [lreplace [dict get $table v(top)] 1 1 0.5]
+    dict set table v(node) [lreplace [dict get $table v(node)] 1 1 0.5]
     format %.4f [expr {[cross::crossing_time $table 1.8] * 1e6}]
 } -result 750.0005
 
@@ -90,14 +90,14 @@ test crossing-time-4 {a missing vector fails} -body {
     cross::crossing_time $table 1.8
 } -returnCodes error -result {missing vector v(vth)}
 
-test crossing-time-5 {top that never rises above vth fails} -body {
+test crossing-time-5 {a node that never rises above vth fails} -body {
     cross::crossing_time [cross_discharge 0.9] 1.8
 } -returnCodes error -match glob -result {no rise crossing*}
 
-test crossing-time-6 {top that never falls back through vth fails} -body {
+test crossing-time-6 {a node that never falls back through vth fails} -body {
     set table [cross_discharge 0.2]
-    set top [dict get $table v(top)]
-    dict set table v(top) [concat [lrange $top 0 2] [lrepeat [expr {[llength $top] - 3}] 0.8]]
+    set node [dict get $table v(node)]
+    dict set table v(node) [concat [lrange $node 0 2] [lrepeat [expr {[llength $node] - 3}] 0.8]]
     cross::crossing_time $table 1.8
 } -returnCodes error -match glob -result {no fall crossing*}
 
@@ -158,5 +158,38 @@ test sequence-2 {clr falls one clock before conn rises, after the last share} -b
 test sequence-3 {a code out of range fails} -body {
     cross::sequence 1024
 } -returnCodes error -result {code out of range: 1024}
+
+test sequence-4 {the plate is charged while clr is high and released before conn} -body {
+    set sequence [cross::sequence 512]
+    set clock 62.5e-9
+    set charge [dict get $sequence charge]
+    list [expr {round([lindex $charge 1 0] / $clock)}] [expr {round([lindex $charge end 0] / $clock)}] \
+        [lindex $charge end 1] [expr {round([lindex [dict get $sequence clr] end 0] / $clock)}]
+} -result {1 175 0 176}
+
+test deck-1 {the plate deck uses kit switches, gmin 1e-15 and one thread} -body {
+    set deck [cross::deck "cross test" header.spice cells.spice 512 4 1e-3 data.txt {} plate]
+    list [regexp -line {^\.option gmin=1e-15} $deck] [regexp -line {^set num_threads=1$} $deck] \
+        [regexp -nocase -line {^s(?!et\s|ave\s)\S*\s} $deck] [regexp -nocase {\ssw\s} $deck] \
+        [regexp -line {^xconnn plate conn node 0 sky130_fd_pr__nfet_01v8} $deck] \
+        [regexp -line {^xdac } $deck]
+} -result {1 1 0 0 1 0}
+
+test deck-2 {the dac deck loads the node with the detector, bias and divider} -body {
+    set deck [cross::deck "cross test" header.spice cells.spice 512 4 1e-3 data.txt {} dac]
+    list [regexp -line {^xdetector vdd 0 node vth pbias det mitdrop_detector$} $deck] \
+        [regexp -line {^xbias vdd 0 pbias mitdrop_bias$} $deck] \
+        [regexp -line {^xdivider vdd 0 vth mitdrop_divider$} $deck] \
+        [regexp -line {^xdac vdd 0 rst set bit share swap conn node mitdrop_dac$} $deck]
+} -result {1 1 1 1}
+
+test deck-3 {legs up to the select are enabled} -body {
+    set deck [cross::deck "cross test" header.spice cells.spice 512 2 1e-3 data.txt]
+    lmap i {0 1 2 3 7} {regexp -line "^vleg_en$i leg_en${i}_source 0 \\{1\\*vdd\\}" $deck}
+} -result {1 1 1 0 0}
+
+test deck-4 {an unknown start fails} -body {
+    cross::deck "cross test" header.spice cells.spice 512 4 1e-3 data.txt {} ideal
+} -returnCodes error -result {unknown start: ideal}
 
 cleanupTests

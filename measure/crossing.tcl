@@ -60,9 +60,9 @@ proc cross::first_crossing {times signal level direction {start -1e99}} {
     error "no $direction crossing of $level after $start"
 }
 
-# crossing time of top falling through vth, measured from conn rising through half supply
+# crossing time of the node falling through vth, measured from conn rising through half supply
 proc cross::crossing_time {table vdd} {
-    foreach name {time v(top) v(vth) v(conn)} {
+    foreach name {time v(node) v(vth) v(conn)} {
         if {![dict exists $table $name]} {
             error "missing vector $name"
         }
@@ -70,13 +70,13 @@ proc cross::crossing_time {table vdd} {
     set times [dict get $table time]
     set start [cross::first_crossing $times [dict get $table v(conn)] [expr {$vdd / 2.0}] rise]
 
-    # top against vth as one difference, so a moving vth is followed
+    # node against vth as one difference, so a moving vth is followed
     set difference {}
-    foreach top [dict get $table v(top)] vth [dict get $table v(vth)] {
-        lappend difference [expr {$top - $vth}]
+    foreach level [dict get $table v(node)] vth [dict get $table v(vth)] {
+        lappend difference [expr {$level - $vth}]
     }
 
-    # top must first rise above vth after conn, then fall through it
+    # the node must first rise above vth after conn, then fall through it
     set above [cross::first_crossing $times $difference 0.0 rise $start]
     set crossing [cross::first_crossing $times $difference 0.0 fall $above]
     return [expr {$crossing - $start}]

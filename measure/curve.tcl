@@ -77,3 +77,19 @@ proc unit::read_sweep {path geometries} {
     }
     return [list $voltages $currents]
 }
+
+# sweep of one device at v as the sweep of two equal devices in series at 2v
+proc unit::pair {sweep} {
+    lassign $sweep voltages currents
+    if {[llength $voltages] < 2} {
+        error "sweep is too short"
+    }
+    set doubled {}
+    foreach v $voltages {
+        if {![string is double -strict $v]} {
+            error "not a voltage: $v"
+        }
+        lappend doubled [expr {2.0 * $v}]
+    }
+    return [list $doubled $currents]
+}

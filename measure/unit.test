@@ -90,4 +90,24 @@ test read-sweep-4 {a missing sweep file fails} -body {
     unit::read_sweep [file join [temporaryDirectory] none.txt] 1
 } -returnCodes error -match glob -result {*no such file*}
 
+test pair-1 {the pair carries the device current at half the voltage} -body {
+    lassign [unit_exponential 1e-13 0.04] voltages currents
+    lassign [unit::pair [list $voltages $currents]] doubled same
+    format %.6e [unit::current $doubled $same 0.5]
+} -result [format %.6e [expr {1e-13 * exp(0.25 / 0.04)}]]
+
+test pair-2 {Vs of the pair is twice that of one device} -body {
+    lassign [unit_exponential 1e-13 0.04] voltages currents
+    lassign [unit::pair [list $voltages $currents]] doubled same
+    format %.6f [unit::slope_voltage $doubled $same 0.6]
+} -result 0.080000
+
+test pair-3 {a garbled voltage fails} -body {
+    unit::pair {{0.05 x 0.1} {1e-12 2e-12 3e-12}}
+} -returnCodes error -result {not a voltage: x}
+
+test pair-4 {a sweep of one point fails} -body {
+    unit::pair {{0.05} {1e-12}}
+} -returnCodes error -result {sweep is too short}
+
 cleanupTests

@@ -8,11 +8,13 @@ module mitdrop_sequencer #(
     input  logic        start,
     input  logic [9:0]  code,
     input  logic [3:0]  tap,
+    input  logic        role,
     input  logic        det,
     output logic        rst,
     output logic        set,
     output logic        dac_bit,
     output logic        share,
+    output logic        swap,
     output logic        clr,
     output logic        conn,
     output logic [3:0]  phase,
@@ -99,6 +101,7 @@ module mitdrop_sequencer #(
             tick    <= '0;
             code_q  <= '0;
             phase   <= '0;
+            swap    <= 1'b0;
             rst     <= 1'b1;
             clr     <= 1'b1;
             set     <= 1'b0;
@@ -108,9 +111,11 @@ module mitdrop_sequencer #(
         end else begin
             state <= next_state;
             tick  <= next_tick;
+            // swap moves only here, where rst stays high into CLEAR
             if (state == IDLE && start) begin
                 code_q <= code;
                 phase  <= tap;
+                swap   <= role;
             end
             rst     <= next_state == IDLE || next_state == CLEAR;
             clr     <= next_state == IDLE || next_state == CLEAR || next_state == GAP

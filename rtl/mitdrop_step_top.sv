@@ -14,6 +14,7 @@ module mitdrop_step_top #(
     output logic        set,
     output logic        dac_bit,
     output logic        share,
+    output logic        swap,
     output logic        clr,
     output logic        conn,
     output logic [3:0]  phase,

@@ -1,13 +1,14 @@
 * mitdrop analog core
 
-.subckt mitdrop_core vdd vss rst set bit share clr conn phase0 phase1 phase2 phase3
-+ leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6 leg_en7 det
+.subckt mitdrop_core vdd vss rst set bit share swap clr conn phase0 phase1 phase2 phase3
++ leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6 leg_en7 det conn_d
 
 * input drivers
 xdrst vdd vss rst rst_i mitdrop_core_drive
 xdset vdd vss set set_i mitdrop_core_drive
 xdbit vdd vss bit bit_i mitdrop_core_drive
 xdshare vdd vss share share_i mitdrop_core_drive
+xdswap vdd vss swap swap_i mitdrop_core_drive
 xdclr vdd vss clr clr_i mitdrop_core_drive
 xdconn vdd vss conn conn_i mitdrop_core_drive
 xdph0 vdd vss phase0 phase0_i mitdrop_core_drive
@@ -24,13 +25,13 @@ xdleg6 vdd vss leg_en6 leg_en6_i mitdrop_core_drive
 xdleg7 vdd vss leg_en7 leg_en7_i mitdrop_core_drive
 
 * blocks
-xdac vdd vss rst_i set_i bit_i share_i vdis mitdrop_dac
 xphase vdd vss conn_i phase0_i phase1_i phase2_i phase3_i conn_d mitdrop_phase
-xstack vdd vss vdis conn_d clr_i leg_en0_i leg_en1_i leg_en2_i leg_en3_i leg_en4_i leg_en5_i
-+ leg_en6_i leg_en7_i top mitdrop_stack
+xdac vdd vss rst_i set_i bit_i share_i swap_i conn_d node mitdrop_dac
+xstack vdd vss node clr_i leg_en0_i leg_en1_i leg_en2_i leg_en3_i leg_en4_i leg_en5_i
++ leg_en6_i leg_en7_i mitdrop_stack
 xdiv vdd vss vth mitdrop_divider
 xbias vdd vss pbias mitdrop_bias
-xdet vdd vss top vth pbias det mitdrop_detector
+xdet vdd vss node vth pbias det mitdrop_detector
 .ends
 
 * two minimum inverters, so the logic sees one gate load and the leaves get a clean vdd edge

@@ -108,6 +108,20 @@ set slips {
         {overflow <= 1'b1;} {overflow <= 1'b0;}}
     select_off_by_one {mitdrop_select.sv
         {3'(k) <= sel} {3'(k) < sel}}
+    roles_never_trade {mitdrop_step.sv
+        {.role        (group[0]),} {.role        (1'b0),}}
+    roles_trade_each_repeat {mitdrop_step.sv
+        {.role        (group[0]),} {.role        (repeat_index[0]),}}
+    swap_moves_at_conversion {mitdrop_sequencer.sv
+        {                swap   <= role;
+} {}
+        mitdrop_sequencer.sv
+        {            if (next_state == GAP)} {            if (next_state == GAP) swap <= group_role;
+            if (next_state == GAP)}
+        mitdrop_sequencer.sv
+        {    logic        seen;} {    logic        seen;
+    logic        group_role;
+    always_ff @(posedge clk) if (state == IDLE && start) group_role <= role;}}
 }
 
 test logic-clean {the bench passes the rtl as it is} -body {

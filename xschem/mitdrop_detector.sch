@@ -74,31 +74,31 @@ C {devices/lab_pin.sym} 1320 -570 0 0 {name=l20 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1280 -600 0 0 {name=l21 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1320 -600 0 0 {name=l22 sig_type=std_logic lab=vdd}
 T {tail unit} 1350 -640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=M2
-L=2
-W=8
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=M2
+L=4
+W=16
 nf=1
-ad=2.32 as=2.32 pd=16.58 ps=16.58
+ad=4.64 as=4.64 pd=32.58 ps=32.58
 nrd=0.03625 nrs=0.03625
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -430 0 0 {name=l23 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 -370 0 0 {name=l24 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l25 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l26 sig_type=std_logic lab=tail}
-T {pair, 16 um2 a device: 2.1 mV sigma by the kit's matching; well on tail, so no body effect eats the tail headroom at 1.62 V} 250 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=M3
-L=2
-W=8
+T {pair, lvt W/L = 16/4: 0.62 V of Vsg at 0.5 uA, ss and 0 C, leaves the tail 0.35 V above saturation with the node at 0.66 V and vdd at 1.62 V, so the pair stays bootstrapped at every supply; 64 um2 for 2 mV sigma; well on tail} 250 -440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -400 0 0 {name=M3
+L=4
+W=16
 nf=1
-ad=2.32 as=2.32 pd=16.58 ps=16.58
+ad=4.64 as=4.64 pd=32.58 ps=32.58
 nrd=0.03625 nrs=0.03625
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 -430 0 0 {name=l27 sig_type=std_logic lab=tail}
@@ -106,31 +106,31 @@ C {devices/lab_pin.sym} 1320 -370 0 0 {name=l28 sig_type=std_logic lab=out1}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l29 sig_type=std_logic lab=inm}
 C {devices/lab_pin.sym} 1320 -400 0 0 {name=l30 sig_type=std_logic lab=tail}
 T {matched to M2} 1350 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M4
-L=8
-W=2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=M4
+L=4
+W=16
 nf=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=4.64 as=4.64 pd=32.58 ps=32.58
 nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -230 0 0 {name=l31 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l33 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {load, 16 um2 at W/L = 1/4: moderate inversion keeps its share of the offset small} 250 -240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=M5
-L=8
-W=2
+T {load, lvt W/L = 16/4: its low Vgs keeps the pair saturated with the inputs at the threshold down to 1.62 V at ff and 70 C; 64 um2 holds its share of the offset} 250 -240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -200 0 0 {name=M5
+L=4
+W=16
 nf=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=4.64 as=4.64 pd=32.58 ps=32.58
 nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 -230 0 0 {name=l35 sig_type=std_logic lab=out1}
@@ -138,15 +138,15 @@ C {devices/lab_pin.sym} 1320 -170 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=l37 sig_type=std_logic lab=diode}
 C {devices/lab_pin.sym} 1320 -200 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {matched to M4} 1350 -240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M6
-L=4
-W=0.5
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M6
+L=1
+W=2
 nf=1
-ad=0.145 as=0.145 pd=1.58 ps=1.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0.58 nrs=0.58
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l39 sig_type=std_logic lab=out2}

@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 800 -270 0 0 {name=l70 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 900 -300 0 0 {name=cw_mid0 m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 900 -330 0 0 {name=l71 sig_type=std_logic lab=mid0}
 C {devices/lab_pin.sym} 900 -270 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {leg of 1 unit: enable NMOS only, so no PMOS well junction sits on the node; at minimum size leg 7 drops 0.9 mV at 0.22 V and ff_hot} 0 -680 0 0 0.3 0.3 {}
+T {leg of 1 unit; enable NMOS W=0.42 a unit so every leg drops alike and the gate-drive part of the drop moves the ratio 0.003% from 1.62 to 1.98 V (tt, select 4); an NMOS keeps every n-well off the node} 0 -680 0 0 0.3 0.3 {}
 T {unit of 3 parallel W=0.5 L=0.15: narrow short pfet_01v8 has the lowest |Vth| and the narrowest t512 span; 120 pA at 0.18 V and 35 C (tt)} 250 -450 0 0 0.3 0.3 {}
 T {3 devices a unit so the 125 us select target needs 3 units at ff and 61 at ss, inside 1 to 128} 250 -310 0 0 0.3 0.3 {}
 T {wells on own sources; units of a leg share mid; mult only here, where no pair must match} 250 -270 0 0 0.3 0.3 {}
@@ -145,8 +145,8 @@ C {devices/lab_pin.sym} 1800 -270 0 0 {name=l110 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1900 -300 0 0 {name=cw_mid1 m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1900 -330 0 0 {name=l111 sig_type=std_logic lab=mid1}
 C {devices/lab_pin.sym} 1900 -270 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {leg of 1 unit: mult=3 on both positions, switch and clear sizes as leg 0} 1000 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -600 0 0 {name=ME2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {leg of 1 unit: mult=3 on both positions, enable W=0.42, clear sizes as leg 0} 1000 -680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -600 0 0 {name=ME2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -630 0 0 {name=l113 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} 1980 -600 0 0 {name=l114 sig_type=std_logic lab=leg_en2}
 C {devices/lab_pin.sym} 2020 -570 0 0 {name=l115 sig_type=std_logic lab=leg2}
@@ -197,8 +197,8 @@ C {devices/lab_pin.sym} 2800 -270 0 0 {name=l150 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2900 -300 0 0 {name=cw_mid2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2900 -330 0 0 {name=l151 sig_type=std_logic lab=mid2}
 C {devices/lab_pin.sym} 2900 -270 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {leg of 2 units: mult=6 on both positions, switch and clear sizes as leg 0} 2000 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 -600 0 0 {name=ME3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {leg of 2 units: mult=6 on both positions, enable W=0.84, clear sizes as leg 0} 2000 -680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -600 0 0 {name=ME3 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -630 0 0 {name=l153 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} 2980 -600 0 0 {name=l154 sig_type=std_logic lab=leg_en3}
 C {devices/lab_pin.sym} 3020 -570 0 0 {name=l155 sig_type=std_logic lab=leg3}
@@ -249,8 +249,8 @@ C {devices/lab_pin.sym} 3800 -270 0 0 {name=l190 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 3900 -300 0 0 {name=cw_mid3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 3900 -330 0 0 {name=l191 sig_type=std_logic lab=mid3}
 C {devices/lab_pin.sym} 3900 -270 0 0 {name=l192 sig_type=std_logic lab=vss}
-T {leg of 4 units: mult=12 on both positions, switch and clear sizes as leg 0} 3000 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=ME4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {leg of 4 units: mult=12 on both positions, enable W=1.68, clear sizes as leg 0} 3000 -680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=ME4 L=0.15 W=3.36 nf=1 mult=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l193 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l194 sig_type=std_logic lab=leg_en4}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l195 sig_type=std_logic lab=leg4}
@@ -301,8 +301,8 @@ C {devices/lab_pin.sym} 800 430 0 0 {name=l230 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 900 400 0 0 {name=cw_mid4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 900 370 0 0 {name=l231 sig_type=std_logic lab=mid4}
 C {devices/lab_pin.sym} 900 430 0 0 {name=l232 sig_type=std_logic lab=vss}
-T {leg of 8 units: mult=24 on both positions, switch and clear sizes as leg 0} 0 20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=ME5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {leg of 8 units: mult=24 on both positions, enable W=3.36, clear sizes as leg 0} 0 20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=ME5 L=0.15 W=6.72 nf=1 mult=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 70 0 0 {name=l233 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l234 sig_type=std_logic lab=leg_en5}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l235 sig_type=std_logic lab=leg5}
@@ -353,8 +353,8 @@ C {devices/lab_pin.sym} 1800 430 0 0 {name=l270 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1900 400 0 0 {name=cw_mid5 m=1 value=9f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1900 370 0 0 {name=l271 sig_type=std_logic lab=mid5}
 C {devices/lab_pin.sym} 1900 430 0 0 {name=l272 sig_type=std_logic lab=vss}
-T {leg of 16 units: mult=48 on both positions, switch and clear sizes as leg 0} 1000 20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=ME6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {leg of 16 units: mult=48 on both positions, enable W=6.72, clear sizes as leg 0} 1000 20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=ME6 L=0.15 W=13.44 nf=1 mult=1 ad=3.8976 as=3.8976 pd=27.46 ps=27.46 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 70 0 0 {name=l273 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} 1980 100 0 0 {name=l274 sig_type=std_logic lab=leg_en6}
 C {devices/lab_pin.sym} 2020 130 0 0 {name=l275 sig_type=std_logic lab=leg6}
@@ -405,8 +405,8 @@ C {devices/lab_pin.sym} 2800 430 0 0 {name=l310 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2900 400 0 0 {name=cw_mid6 m=1 value=17f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2900 370 0 0 {name=l311 sig_type=std_logic lab=mid6}
 C {devices/lab_pin.sym} 2900 430 0 0 {name=l312 sig_type=std_logic lab=vss}
-T {leg of 32 units: mult=96 on both positions, switch and clear sizes as leg 0} 2000 20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 100 0 0 {name=ME7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {leg of 32 units: mult=96 on both positions, enable W=13.44, clear sizes as leg 0} 2000 20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 100 0 0 {name=ME7 L=0.15 W=26.88 nf=1 mult=1 ad=7.7952 as=7.7952 pd=54.34 ps=54.34 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 70 0 0 {name=l313 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} 2980 100 0 0 {name=l314 sig_type=std_logic lab=leg_en7}
 C {devices/lab_pin.sym} 3020 130 0 0 {name=l315 sig_type=std_logic lab=leg7}
@@ -457,4 +457,4 @@ C {devices/lab_pin.sym} 3800 430 0 0 {name=l350 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 3900 400 0 0 {name=cw_mid7 m=1 value=33f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 3900 370 0 0 {name=l351 sig_type=std_logic lab=mid7}
 C {devices/lab_pin.sym} 3900 430 0 0 {name=l352 sig_type=std_logic lab=vss}
-T {leg of 64 units: mult=192 on both positions, switch and clear sizes as leg 0} 3000 20 0 0 0.3 0.3 {}
+T {leg of 64 units: mult=192 on both positions, enable W=26.88, clear sizes as leg 0} 3000 20 0 0 0.3 0.3 {}

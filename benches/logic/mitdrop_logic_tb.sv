@@ -16,7 +16,7 @@ module mitdrop_logic_tb;
     logic [2:0]  group_log2 = '0;
     logic [2:0]  sel = '0;
     logic        det = 1'b0;
-    logic        rst, set, dac_bit, share, clr, conn;
+    logic        rst, set, dac_bit, share, swap, clr, conn;
     logic [3:0]  phase;
     logic [7:0]  leg_en;
     logic [25:0] n1, n2, n3;
@@ -37,11 +37,11 @@ module mitdrop_logic_tb;
     endtask
 
     // unknown outputs
-    localparam int OUTPUT_BITS = 116;
+    localparam int OUTPUT_BITS = 117;
     logic [OUTPUT_BITS-1:0] unknown_mask = '0;
 
     function automatic logic [OUTPUT_BITS-1:0] outputs_now();
-        return {rst, set, dac_bit, share, clr, conn, phase, leg_en, n1, n2, n3, count,
+        return {rst, set, dac_bit, share, swap, clr, conn, phase, leg_en, n1, n2, n3, count,
                 busy, done, overflow, no_crossing};
     endfunction
 
@@ -55,7 +55,7 @@ module mitdrop_logic_tb;
 
     task automatic check_safe(input string where);
         if (conn !== 1'b0 || set !== 1'b0 || share !== 1'b0 || rst !== 1'b1 || clr !== 1'b1
-            || busy !== 1'b0 || done !== 1'b0)
+            || swap !== 1'b0 || busy !== 1'b0 || done !== 1'b0)
             fail($sformatf("%s: core drive or status not in the reset state", where));
     endtask
 
@@ -69,6 +69,9 @@ module mitdrop_logic_tb;
 
     always @(phase)
         if (conn === 1'b1) fail("phase moved while conn was high");
+
+    always @(swap)
+        if (rst !== 1'b1 && rst_n === 1'b1) fail("swap moved while rst was low");
 
     // sequence monitor, sampled between edges
     typedef enum {NONE, RST_FALL, SET_FALL, SHARE_FALL} event_t;
@@ -84,6 +87,7 @@ module mitdrop_logic_tb;
     int  monitor_index = 0, model_index = 0;
     int  code_log[MAX_LOG];
     int  phase_log[MAX_LOG];
+    bit  swap_log[MAX_LOG];
     int  count_log[MAX_LOG];
     int  expected_log[MAX_LOG];
     int  length_log[MAX_LOG];
@@ -211,6 +215,7 @@ module mitdrop_logic_tb;
         if (model_index < MAX_LOG) begin
             code_log[model_index]     = $rtoi(v2 / VDD * 1024.0 + 0.5);
             phase_log[model_index]    = phase;
+            swap_log[model_index]     = swap;
             outcome_log[model_index]  = outcome;
             expected_log[model_index] = expected;
         end
@@ -318,6 +323,12 @@ module mitdrop_logic_tb;
                            r_value, n1, n2, n3, count1, count2, count3));
         if (count != count_log[discharges - 1]) fail("last count not reported");
         if (overflow || no_crossing) fail($sformatf("r = %0d: step flags set", r_value));
+
+        // roles trade on alternate groups
+        for (int d = 0; d < discharges; d++)
+            if (swap_log[d] != (d / 12) % 2)
+                fail($sformatf("r = %0d discharge %0d: swap %0d in group %0d", r_value, d,
+                               swap_log[d], d / 12));
 
         // tap order
         taps_used = '0;

@@ -1,15 +1,15 @@
 stack unit current against node voltage
 .lib LIBRARY CORNER
+.option gmin=1e-15
 
-* one unit: upper pfet on the node, lower pfet on mid, each well on its own source
-.subckt unit node vss width=0.5 length=0.15
-xupper mid mid node node sky130_fd_pr__pfet_01v8 w={width} l={length} nf=1
-+ ad={width*0.29} as={width*0.29} pd={2*(width+0.29)} ps={2*(width+0.29)}
-xlower vss vss mid mid sky130_fd_pr__pfet_01v8 w={width} l={length} nf=1
+* one diode-connected pfet with its well on its source; the unit's two equal devices have no
+* body effect, so the unit at V carries the current of one device at V/2
+.subckt device top bottom width=0.5 length=0.15
+xdevice bottom bottom top top sky130_fd_pr__pfet_01v8 w={width} l={length} nf=1
 + ad={width*0.29} as={width*0.29} pd={2*(width+0.29)} ps={2*(width+0.29)}
 .ends
 
-vnode node 0 0.5
+vhalf half 0 0.25
 GEOMETRIES
 
 .control
@@ -18,7 +18,7 @@ set wr_singlescale
 set wr_vecnames
 foreach temperature 0 27 35 70
   option temp=$temperature
-  dc vnode 0.1 1.0 0.005
+  dc vhalf 0.05 0.5 0.0025
   wrdata OUTPUT_{$temperature}.txt CURRENTS
 end
 quit

@@ -36,7 +36,7 @@ set index 0
 foreach geometry $geometries {
     lassign $geometry length width
     incr index
-    lappend lines "vm$index node n$index 0" "xunit$index n$index 0 unit width=$width length=$length"
+    lappend lines "vm$index half n$index 0" "xdevice$index n$index 0 device width=$width length=$length"
     lappend currents "i(vm$index)"
 }
 foreach corner $corners {
@@ -55,7 +55,7 @@ foreach corner $corners {
         error "ngspice failed on $path: $message"
     }
     foreach temperature $temperatures {
-        set sweep($corner,$temperature) [unit::read_sweep ${output}_$temperature.txt [llength $geometries]]
+        set sweep($corner,$temperature) [unit::pair [unit::read_sweep ${output}_$temperature.txt [llength $geometries]]]
     }
 }
 

@@ -1,0 +1,246 @@
+set here [file dirname [info script]]
+source [file join $here .. measure crossing.tcl]
+source [file join $here .. measure node.tcl]
+
+# r at each supply so that r times vdd is the same 712.8 mV (hot corners 784 mV) and every
+# code is a multiple of 4; the mid supply takes the nearest multiple of 4
+set supplies {low 1.62 mid 1.8 high 1.98}
+set target_count 3200
+set edge 1e-9
+
+proc setting {name {default {}}} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    if {$default ne {}} {
+        return $default
+    }
+    error "$name is not set"
+}
+
+set folder [setting SIGNOFF_DIR]
+set header [setting SIGNOFF_HEADER]
+set netlist [setting SIGNOFF_NETLIST]
+set temperature [setting SIGNOFF_TEMP]
+
+# bench settings from the tolerance study in the design notes
+set reltol [setting NODE_RELTOL 1e-5]
+set max_step [setting NODE_STEP 40e-9]
+
+set chan [open $netlist r]
+set cells [read $chan]
+close $chan
+foreach name {mitdrop_dac mitdrop_stack mitdrop_detector mitdrop_bias mitdrop_divider} {
+    if {![regexp -nocase -line "^\\.subckt\\s+$name\\s" $cells]} {
+        error "$netlist has no subcircuit $name"
+    }
+}
+
+if {$temperature >= 50} {
+    set r_of {low 484 mid 436 high 396}
+} else {
+    set r_of {low 440 mid 396 high 360}
+}
+
+# control edges of one conversion and its discharge, in clocks
+proc pwl {steps level} {
+    global edge
+    set value [expr {[lindex $steps 0 1] * $level}]
+    set points [list 0 $value]
+    foreach step [lrange $steps 1 end] {
+        lassign $step time state
+        lappend points [format %.6e $time] $value
+        set value [expr {$state * $level}]
+        lappend points [format %.6e [expr {$time + $edge}]] $value
+    }
+    return "pwl([join $points { }])"
+}
+
+proc controls {code} {
+    set clock $::node::clock
+    set rst [list {0 1} [list [expr {16 * $clock}] 0]]
+    set set_line {{0 0}}
+    set share {{0 0}}
+    set bit [list [list 0 [expr {$code & 1}]]]
+    for {set k 0} {$k < 10} {incr k} {
+        set slot [expr {(16 + 16 * $k) * $clock}]
+        lappend set_line [list $slot 1] [list [expr {$slot + 7 * $clock}] 0]
+        lappend share [list [expr {$slot + 8 * $clock}] 1] [list [expr {$slot + 15 * $clock}] 0]
+        if {$k > 0} {
+            lappend bit [list [expr {$slot - $clock}] [expr {($code >> $k) & 1}]]
+        }
+    }
+    set clr [list {0 1} [list [expr {176 * $clock}] 0]]
+    set conn [list {0 0} [list [expr {177 * $clock}] 1]]
+    return [dict create rst $rst set $set_line bit $bit share $share clr $clr conn $conn]
+}
+
+proc conn_time {} {
+    return [expr {177 * $::node::clock}]
+}
+
+# one circuit: the real DAC, stack, detector, bias and divider on their own supply
+proc circuit {name supply vdd code swap select} {
+    set lines [list "* $name: code $code, swap $swap, $vdd V" \
+        "xdac_$name $supply 0 rst_$name set_$name bit_$name share_$name swap_$name conn_$name node_$name mitdrop_dac" \
+        "xstack_$name $supply 0 node_$name clr_$name [join [lmap i {0 1 2 3 4 5 6 7} {string cat leg${i}_$name}]] mitdrop_stack" \
+        "xdiv_$name $supply 0 vth_$name mitdrop_divider" \
+        "xbias_$name $supply 0 pbias_$name mitdrop_bias" \
+        "xdet_$name $supply 0 node_$name vth_$name pbias_$name det_$name mitdrop_detector" \
+        "cdet_$name det_$name 0 2f"]
+    set sequence [controls $code]
+    foreach signal {rst set bit share clr conn} {
+        lappend lines "v${signal}_$name ${signal}_source_$name 0 [pwl [dict get $sequence $signal] $vdd]" \
+            "r${signal}_$name ${signal}_source_$name ${signal}_$name 1k"
+    }
+    lappend lines "vswap_$name swap_source_$name 0 [expr {$swap * $vdd}]" "rswap_$name swap_source_$name swap_$name 1k"
+    for {set i 0} {$i < 8} {incr i} {
+        set level [expr {$i <= $select ? $vdd : 0}]
+        lappend lines "vleg${i}_$name leg${i}_source_$name 0 $level" "rleg${i}_$name leg${i}_source_$name leg${i}_$name 1k"
+    }
+    return [join $lines "\n"]
+}
+
+proc run_deck {name supplies_used body stop step vectors} {
+    global folder header netlist reltol
+    set deck [file join $folder $name.sp]
+    set data [file join $folder $name.txt]
+    set log [file join $folder $name.log]
+    file delete -force $data
+    set lines [list "node $name" ".include \"$header\"" ".include \"$netlist\"" \
+        ".option gmin=1e-15 reltol=$reltol" ""]
+    foreach {supply vdd} $supplies_used {
+        lappend lines "v$supply $supply 0 $vdd"
+    }
+    lappend lines "" $body "" ".control" "set num_threads=1" "save [join $vectors { }]" \
+        "tran $step [format %.4e $stop] 0 $step" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata $data [join $vectors { }]" "quit" ".endc" ".end"
+    set chan [open $deck w]
+    puts $chan [join $lines "\n"]
+    close $chan
+    if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2" -o "$3"} ngspice $folder $deck $log} message]} {
+        error "ngspice failed on $deck: $message"
+    }
+    if {![file exists $data]} {
+        error "ngspice wrote no data for $deck, see $log"
+    }
+    set table [cross::read_table $data]
+    set last [lindex [dict get $table time] end]
+    if {$last < 0.999 * $stop} {
+        error "$deck stopped at $last s of $stop s, see $log"
+    }
+    return $table
+}
+
+# select at the mid supply, as the step bench picks it
+set vdd_mid [dict get $supplies mid]
+set r_mid [dict get $r_of mid]
+set probe [run_deck probe [list mid $vdd_mid] [circuit probe mid $vdd_mid $r_mid 0 7] 4e-3 200e-9 \
+    {v(node_probe) v(vth_probe)}]
+set times [dict get $probe time]
+set crossing [node::falling_crossing $times [dict get $probe v(node_probe)] [dict get $probe v(vth_probe)] [conn_time]]
+set select [node::select_for [expr {($crossing - [conn_time]) / $::node::clock}] $target_count]
+set expected [expr {($crossing - [conn_time]) * (1 << (7 - $select))}]
+puts stderr "select $select, [format %.1f [expr {$expected * 1e6}]] us expected at r = $r_mid"
+
+# every supply and role at r, 3r/4 and r/2, and the mid supply at a larger r for S
+set names {}
+set body {}
+foreach {supply vdd} $supplies {
+    set r [dict get $r_of $supply]
+    foreach swap {0 1} {
+        set index 0
+        foreach code [node::codes $r] {
+            incr index
+            set name ${supply}_s${swap}_$index
+            lappend names $name
+            dict set meta $name [list $supply $vdd $code $swap]
+            append body [circuit $name $supply $vdd $code $swap $select] "\n"
+        }
+    }
+}
+set scaled [expr {$r_mid + 8}]
+set index 0
+foreach code [node::codes $scaled] {
+    incr index
+    set name scaled_s0_$index
+    lappend names $name
+    dict set meta $name [list mid $vdd_mid $code 0]
+    append body [circuit $name mid $vdd_mid $code 0 $select] "\n"
+}
+
+set vectors {}
+foreach name $names {
+    lappend vectors v(node_$name) v(vth_$name) v(det_$name)
+}
+lappend vectors v(xdet_low_s0_1.tail) v(low)
+set stop [expr {[conn_time] + max(40e-6, 2.5 * $expected)}]
+set table [run_deck node $supplies $body $stop $max_step $vectors]
+set times [dict get $table time]
+
+# starts after conn, crossings and detector delay
+set start_time [expr {[conn_time] + 5e-9}]
+foreach name $names {
+    lassign [dict get $meta $name] supply vdd code swap
+    set node_wave [dict get $table v(node_$name)]
+    set vth_wave [dict get $table v(vth_$name)]
+    set start [node::peak $times $node_wave $start_time [expr {$start_time + 300e-9}]]
+    set cross [node::falling_crossing $times $node_wave $vth_wave $start_time]
+    set det_wave [dict get $table v(det_$name)]
+    set half [lmap value $det_wave {expr {$vdd / 2.0}}]
+    set fall [node::falling_crossing $times $det_wave $half [expr {$start_time + 1e-6}]]
+    dict set result $name start $start
+    dict set result $name cross [expr {$cross - [conn_time]}]
+    dict set result $name delay [expr {$fall - $cross}]
+}
+
+# ratio at each supply and role, S at the mid supply, and the change across the supply range
+proc ratio_of {prefix} {
+    global result
+    return [node::ratio [lmap index {1 2 3} {dict get $result ${prefix}_$index cross}]]
+}
+foreach {supply vdd} $supplies {
+    foreach swap {0 1} {
+        dict set ratios $supply $swap [ratio_of ${supply}_s$swap]
+    }
+}
+set scale [expr {double($scaled) / $r_mid}]
+set sensitivity [node::sensitivity [dict get $ratios mid 0] [ratio_of scaled_s0] $scale]
+set vdd_low [dict get $supplies low]
+set vdd_high [dict get $supplies high]
+set worst 0
+foreach swap {0 1} {
+    set change [node::percent_per_volt [dict get $ratios low $swap] [dict get $ratios high $swap] \
+        $sensitivity $vdd_low $vdd_high]
+    dict set changes $swap $change
+    set worst [expr {max($worst, $change)}]
+}
+set mean_low [expr {([dict get $ratios low 0] + [dict get $ratios low 1]) / 2.0}]
+set mean_high [expr {([dict get $ratios high 0] + [dict get $ratios high 1]) / 2.0}]
+
+# tail headroom with the node at its highest start at the low supply
+set headroom_time [expr {[conn_time] + 1e-6}]
+set headroom [cross::value_at $times [lmap vdd [dict get $table v(low)] tail [dict get $table v(xdet_low_s0_1.tail)] {
+    expr {$vdd - $tail}}] $headroom_time]
+
+puts "select = $select"
+foreach name $names {
+    lassign [dict get $meta $name] supply vdd code swap
+    puts "code_$name = $code"
+    puts "start_${name}_mv = [format %.4f [expr {1e3 * [dict get $result $name start]}]]"
+    puts "cross_${name}_us = [format %.6f [expr {1e6 * [dict get $result $name cross]}]]"
+    puts "det_delay_${name}_ns = [format %.2f [expr {1e9 * [dict get $result $name delay]}]]"
+}
+foreach {supply vdd} $supplies {
+    foreach swap {0 1} {
+        puts "ratio_${supply}_s$swap = [format %.7f [dict get $ratios $supply $swap]]"
+    }
+}
+puts "sensitivity_s = [format %.4f $sensitivity]"
+foreach swap {0 1} {
+    puts "ratio_delta_s${swap}_pct = [format %.4f [expr {100.0 * abs([dict get $ratios low $swap] / [dict get $ratios high $swap] - 1.0)}]]"
+    puts "delta_s${swap}_pct_v = [format %.4f [dict get $changes $swap]]"
+}
+puts "delta_mean_pct_v = [format %.4f [node::percent_per_volt $mean_low $mean_high $sensitivity $vdd_low $vdd_high]]"
+puts "delta_pct_v = [format %.4f $worst]"
+puts "tail_headroom_mv = [format %.1f [expr {1e3 * $headroom}]]"
