@@ -27,6 +27,17 @@ set temperature [setting SIGNOFF_TEMP]
 set reltol [setting NODE_RELTOL 1e-5]
 set max_step [setting NODE_STEP 40e-9]
 
+# studies only: loads taken off the node (no_detector, or fixed_legs for leg enables at 1.8 V at
+# every supply) and the DAC roles run
+set loads [setting NODE_LOADS all]
+set roles [setting NODE_ROLES {0 1}]
+if {$loads ni {all no_detector fixed_legs}} {
+    error "NODE_LOADS must be all, no_detector or fixed_legs, not '$loads'"
+}
+if {0 ni $roles || [llength [lsort -unique $roles]] != [llength $roles] || [llength [lsearch -all -not $roles {[01]}]]} {
+    error "NODE_ROLES must hold role 0 and may hold role 1, not '$roles'"
+}
+
 set chan [open $netlist r]
 set cells [read $chan]
 close $chan
@@ -81,13 +92,16 @@ proc conn_time {} {
 
 # one circuit: the real DAC, stack, detector, bias and divider on their own supply
 proc circuit {name supply vdd code swap select} {
+    global loads
     set lines [list "* $name: code $code, swap $swap, $vdd V" \
         "xdac_$name $supply 0 rst_$name set_$name bit_$name share_$name swap_$name conn_$name node_$name mitdrop_dac" \
         "xstack_$name $supply 0 node_$name clr_$name [join [lmap i {0 1 2 3 4 5 6 7} {string cat leg${i}_$name}]] mitdrop_stack" \
         "xdiv_$name $supply 0 vth_$name mitdrop_divider" \
-        "xbias_$name $supply 0 pbias_$name mitdrop_bias" \
-        "xdet_$name $supply 0 node_$name vth_$name pbias_$name det_$name mitdrop_detector" \
-        "cdet_$name det_$name 0 2f"]
+        "xbias_$name $supply 0 pbias_$name mitdrop_bias"]
+    if {$loads ne "no_detector"} {
+        lappend lines "xdet_$name $supply 0 node_$name vth_$name pbias_$name det_$name mitdrop_detector" \
+            "cdet_$name det_$name 0 2f"
+    }
     set sequence [controls $code]
     foreach signal {rst set bit share clr conn} {
         lappend lines "v${signal}_$name ${signal}_source_$name 0 [pwl [dict get $sequence $signal] $vdd]" \
@@ -95,7 +109,7 @@ proc circuit {name supply vdd code swap select} {
     }
     lappend lines "vswap_$name swap_source_$name 0 [expr {$swap * $vdd}]" "rswap_$name swap_source_$name swap_$name 1k"
     for {set i 0} {$i < 8} {incr i} {
-        set level [expr {$i <= $select ? $vdd : 0}]
+        set level [expr {$i > $select ? 0 : $loads eq "fixed_legs" ? 1.8 : $vdd}]
         lappend lines "vleg${i}_$name leg${i}_source_$name 0 $level" "rleg${i}_$name leg${i}_source_$name leg${i}_$name 1k"
     }
     return [join $lines "\n"]
@@ -132,15 +146,22 @@ proc run_deck {name supplies_used body stop step vectors} {
     return $table
 }
 
-# select at the mid supply, as the step bench picks it
+# select at the mid supply, as the step bench picks it; a study may fix it to skip the probe
 set vdd_mid [dict get $supplies mid]
 set r_mid [dict get $r_of mid]
-set probe [run_deck probe [list mid $vdd_mid] [circuit probe mid $vdd_mid $r_mid 0 7] 4e-3 200e-9 \
-    {v(node_probe) v(vth_probe)}]
-set times [dict get $probe time]
-set crossing [node::falling_crossing $times [dict get $probe v(node_probe)] [dict get $probe v(vth_probe)] [conn_time]]
-set select [node::select_for [expr {($crossing - [conn_time]) / $::node::clock}] $target_count]
-set expected [expr {($crossing - [conn_time]) * (1 << (7 - $select))}]
+set fixed [setting NODE_SELECT none]
+if {$fixed ne "none"} {
+    lassign [split $fixed :] select expected_us
+    set expected [expr {$expected_us * 1e-6}]
+} else {
+    set probe [run_deck probe [list mid $vdd_mid] [circuit probe mid $vdd_mid $r_mid 0 7] 4e-3 200e-9 \
+        {v(node_probe) v(vth_probe)}]
+    set times [dict get $probe time]
+    set crossing [node::falling_crossing $times [dict get $probe v(node_probe)] [dict get $probe v(vth_probe)] \
+        [conn_time]]
+    set select [node::select_for [expr {($crossing - [conn_time]) / $::node::clock}] $target_count]
+    set expected [expr {($crossing - [conn_time]) * (1 << (7 - $select))}]
+}
 puts stderr "select $select, [format %.1f [expr {$expected * 1e6}]] us expected at r = $r_mid"
 
 # every supply and role at r, 3r/4 and r/2, and the mid supply at a larger r for S
@@ -148,7 +169,7 @@ set names {}
 set body {}
 foreach {supply vdd} $supplies {
     set r [dict get $r_of $supply]
-    foreach swap {0 1} {
+    foreach swap $roles {
         set index 0
         foreach code [node::codes $r] {
             incr index
@@ -171,10 +192,16 @@ foreach code [node::codes $scaled] {
 
 set vectors {}
 foreach name $names {
-    lappend vectors v(node_$name) v(vth_$name) v(det_$name)
+    lappend vectors v(node_$name) v(vth_$name) v(xdac_$name.c1) v(xdac_$name.c2)
+    if {$loads ne "no_detector"} {
+        lappend vectors v(det_$name)
+    }
 }
-lappend vectors v(xdet_low_s0_1.tail) v(low)
-set stop [expr {[conn_time] + max(40e-6, 2.5 * $expected)}]
+set detector [expr {$loads ne "no_detector"}]
+if {$detector} {
+    lappend vectors v(xdet_low_s0_1.tail) v(low)
+}
+set stop [expr {[conn_time] + max(40e-6, 1.6 * $expected)}]
 set table [run_deck node $supplies $body $stop $max_step $vectors]
 set times [dict get $table time]
 
@@ -186,12 +213,18 @@ foreach name $names {
     set vth_wave [dict get $table v(vth_$name)]
     set start [node::peak $times $node_wave $start_time [expr {$start_time + 300e-9}]]
     set cross [node::falling_crossing $times $node_wave $vth_wave $start_time]
-    set det_wave [dict get $table v(det_$name)]
-    set half [lmap value $det_wave {expr {$vdd / 2.0}}]
-    set fall [node::falling_crossing $times $det_wave $half [expr {$start_time + 1e-6}]]
+    dict set result $name cross_abs $cross
+    set plate [cross::value_at $times [dict get $table v(xdac_$name.c[expr {$swap ? 1 : 2}])] [expr {[conn_time] - 10e-9}]]
+    dict set result $name plate $plate
+    dict set result $name threshold [cross::value_at $times $vth_wave [dict get $result $name cross_abs]]
     dict set result $name start $start
     dict set result $name cross [expr {$cross - [conn_time]}]
-    dict set result $name delay [expr {$fall - $cross}]
+    if {$detector} {
+        set det_wave [dict get $table v(det_$name)]
+        set half [lmap value $det_wave {expr {$vdd / 2.0}}]
+        set fall [node::falling_crossing $times $det_wave $half [expr {$start_time + 1e-6}]]
+        dict set result $name delay [expr {$fall - $cross}]
+    }
 }
 
 # ratio at each supply and role, S at the mid supply, and the change across the supply range
@@ -200,7 +233,7 @@ proc ratio_of {prefix} {
     return [node::ratio [lmap index {1 2 3} {dict get $result ${prefix}_$index cross}]]
 }
 foreach {supply vdd} $supplies {
-    foreach swap {0 1} {
+    foreach swap $roles {
         dict set ratios $supply $swap [ratio_of ${supply}_s$swap]
     }
 }
@@ -209,38 +242,46 @@ set sensitivity [node::sensitivity [dict get $ratios mid 0] [ratio_of scaled_s0]
 set vdd_low [dict get $supplies low]
 set vdd_high [dict get $supplies high]
 set worst 0
-foreach swap {0 1} {
+foreach swap $roles {
     set change [node::percent_per_volt [dict get $ratios low $swap] [dict get $ratios high $swap] \
         $sensitivity $vdd_low $vdd_high]
     dict set changes $swap $change
     set worst [expr {max($worst, $change)}]
 }
-set mean_low [expr {([dict get $ratios low 0] + [dict get $ratios low 1]) / 2.0}]
-set mean_high [expr {([dict get $ratios high 0] + [dict get $ratios high 1]) / 2.0}]
+set mean_low [expr {[tcl::mathop::+ {*}[lmap swap $roles {dict get $ratios low $swap}]] / [llength $roles]}]
+set mean_high [expr {[tcl::mathop::+ {*}[lmap swap $roles {dict get $ratios high $swap}]] / [llength $roles]}]
 
 # tail headroom with the node at its highest start at the low supply
-set headroom_time [expr {[conn_time] + 1e-6}]
-set headroom [cross::value_at $times [lmap vdd [dict get $table v(low)] tail [dict get $table v(xdet_low_s0_1.tail)] {
-    expr {$vdd - $tail}}] $headroom_time]
+if {$detector} {
+    set headroom_time [expr {[conn_time] + 1e-6}]
+    set headroom [cross::value_at $times [lmap vdd [dict get $table v(low)] tail [dict get $table v(xdet_low_s0_1.tail)] {
+        expr {$vdd - $tail}}] $headroom_time]
+}
 
 puts "select = $select"
 foreach name $names {
     lassign [dict get $meta $name] supply vdd code swap
     puts "code_$name = $code"
+    puts "plate_${name}_mv = [format %.4f [expr {1e3 * [dict get $result $name plate]}]]"
     puts "start_${name}_mv = [format %.4f [expr {1e3 * [dict get $result $name start]}]]"
+    puts "threshold_${name}_mv = [format %.4f [expr {1e3 * [dict get $result $name threshold]}]]"
     puts "cross_${name}_us = [format %.6f [expr {1e6 * [dict get $result $name cross]}]]"
-    puts "det_delay_${name}_ns = [format %.2f [expr {1e9 * [dict get $result $name delay]}]]"
+    if {$detector} {
+        puts "det_delay_${name}_ns = [format %.2f [expr {1e9 * [dict get $result $name delay]}]]"
+    }
 }
 foreach {supply vdd} $supplies {
-    foreach swap {0 1} {
+    foreach swap $roles {
         puts "ratio_${supply}_s$swap = [format %.7f [dict get $ratios $supply $swap]]"
     }
 }
 puts "sensitivity_s = [format %.4f $sensitivity]"
-foreach swap {0 1} {
+foreach swap $roles {
     puts "ratio_delta_s${swap}_pct = [format %.4f [expr {100.0 * abs([dict get $ratios low $swap] / [dict get $ratios high $swap] - 1.0)}]]"
     puts "delta_s${swap}_pct_v = [format %.4f [dict get $changes $swap]]"
 }
 puts "delta_mean_pct_v = [format %.4f [node::percent_per_volt $mean_low $mean_high $sensitivity $vdd_low $vdd_high]]"
 puts "delta_pct_v = [format %.4f $worst]"
-puts "tail_headroom_mv = [format %.1f [expr {1e3 * $headroom}]]"
+if {$detector} {
+    puts "tail_headroom_mv = [format %.1f [expr {1e3 * $headroom}]]"
+}

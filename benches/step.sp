@@ -5,13 +5,13 @@ mitdrop whole circuit over one search step
 
 * logic with its own 16 MHz clock; a first discharge at the widest select picks the select
 * that puts the crossing near 200 us, which bounds the run time at every corner
-alogic [ det_d ] [ rst_d set_d bit_d share_d clr_d conn_d ph3_d ph2_d ph1_d ph0_d
+alogic [ det_d ] [ rst_d set_d bit_d share_d swap_d clr_d conn_d ph3_d ph2_d ph1_d ph0_d
 + leg7_d leg6_d leg5_d leg4_d leg3_d leg2_d leg1_d leg0_d finished_d ] logic
 .model logic d_cosim simulation="ivlng" irreversible=1 delay=200n
 + sim_args=["$ROOT/build/cosim/mitdrop_cosim.vvp" "+r=380" "+group_log2=0" "+target_count=3200"]
 
 vdd vdd 0 {vdd}
-xdut vdd det_d rst_d set_d bit_d share_d clr_d conn_d ph3_d ph2_d ph1_d ph0_d
+xdut vdd det_d rst_d set_d bit_d share_d swap_d clr_d conn_d ph3_d ph2_d ph1_d ph0_d
 + leg7_d leg6_d leg5_d leg4_d leg3_d leg2_d leg1_d leg0_d finished_d finished
 + mitdrop_bench_circuit level={vdd}
 
@@ -23,7 +23,7 @@ tran 62.5n 60m
 * times reach meas as six-digit text, so the gain and the tap delay are taken from vectors,
 * and a failed meas keeps its old value, so each starts from -1
 let half = v(vdd)[0]/2
-let dv = v(xdut.xcore.top) - v(xdut.xcore.vth)
+let dv = v(xdut.xcore.node) - v(xdut.xcore.vth)
 let tend = time[length(time) - 1]
 let k = 1
 let going = 1
@@ -36,11 +36,11 @@ while going
     let tx = -1
     meas tran tx when dv=0 fall=1 td=$&tc
     let tcd = -1
-    meas tran tcd when v(xdut.xcore.conn_d)=$&half rise=$&k td=1u
+    meas tran tcd when v(xdut.conn_delayed)=$&half rise=$&k td=1u
     let delay = tcd - tc
     let ahead = (time gt tcd - 200n) * (time lt tcd)
     let behind = (time gt tcd) * (time lt tcd + 200n)
-    let g = vecmax(v(xdut.xcore.top)*behind)/vecmax(v(xdut.xcore.vdis)*ahead)
+    let g = vecmax(v(xdut.xcore.node)*behind)/vecmax(v(xdut.xcore.xdac.c1)*ahead)
     let q = -1
     meas tran q integ i(vdd) from=0 to=$&tc
     let q = -q

@@ -6,20 +6,20 @@ mitdrop whole circuit over one step at 1.62 V and at 1.98 V
 * one die at both ends of the supply range: the same select, and r at each supply so that
 * r times vdd agrees within one lsb (464 x 1.62 V and 380 x 1.98 V, 0.7 mV apart)
 alogic [ det_d_low det_d_high ]
-+ [ rst_d_low set_d_low bit_d_low share_d_low clr_d_low conn_d_low ph3_d_low ph2_d_low ph1_d_low ph0_d_low
++ [ rst_d_low set_d_low bit_d_low share_d_low swap_d_low clr_d_low conn_d_low ph3_d_low ph2_d_low ph1_d_low ph0_d_low
 + leg7_d_low leg6_d_low leg5_d_low leg4_d_low leg3_d_low leg2_d_low leg1_d_low leg0_d_low finished_d_low
-+ rst_d_high set_d_high bit_d_high share_d_high clr_d_high conn_d_high ph3_d_high ph2_d_high ph1_d_high ph0_d_high
++ rst_d_high set_d_high bit_d_high share_d_high swap_d_high clr_d_high conn_d_high ph3_d_high ph2_d_high ph1_d_high ph0_d_high
 + leg7_d_high leg6_d_high leg5_d_high leg4_d_high leg3_d_high leg2_d_high leg1_d_high leg0_d_high finished_d_high ] logic
 .model logic d_cosim simulation="ivlng" irreversible=1 delay=200n
 + sim_args=["$ROOT/build/cosim/mitdrop_cosim_pair.vvp" "+r_low=464" "+r_high=380" "+sel_low=4" "+sel_high=4"]
 
 vdd_low vdd_low 0 {0.9*vdd}
 vdd_high vdd_high 0 {1.1*vdd}
-xlow vdd_low det_d_low rst_d_low set_d_low bit_d_low share_d_low clr_d_low conn_d_low
+xlow vdd_low det_d_low rst_d_low set_d_low bit_d_low share_d_low swap_d_low clr_d_low conn_d_low
 + ph3_d_low ph2_d_low ph1_d_low ph0_d_low leg7_d_low leg6_d_low leg5_d_low leg4_d_low
 + leg3_d_low leg2_d_low leg1_d_low leg0_d_low finished_d_low finished_low
 + mitdrop_bench_circuit level={0.9*vdd}
-xhigh vdd_high det_d_high rst_d_high set_d_high bit_d_high share_d_high clr_d_high conn_d_high
+xhigh vdd_high det_d_high rst_d_high set_d_high bit_d_high share_d_high swap_d_high clr_d_high conn_d_high
 + ph3_d_high ph2_d_high ph1_d_high ph0_d_high leg7_d_high leg6_d_high leg5_d_high leg4_d_high
 + leg3_d_high leg2_d_high leg1_d_high leg0_d_high finished_d_high finished_high
 + mitdrop_bench_circuit level={1.1*vdd}
@@ -33,7 +33,7 @@ tran 62.5n 60m
 
 * the two circuits measured as in the step bench
 let half = v(vdd_low)[0]/2
-let dv = v(xlow.xcore.top) - v(xlow.xcore.vth)
+let dv = v(xlow.xcore.node) - v(xlow.xcore.vth)
 let tend = time[length(time) - 1]
 let k = 1
 let going = 1
@@ -46,11 +46,11 @@ while going
     let tx = -1
     meas tran tx when dv=0 fall=1 td=$&tc
     let tcd = -1
-    meas tran tcd when v(xlow.xcore.conn_d)=$&half rise=$&k td=1u
+    meas tran tcd when v(xlow.conn_delayed)=$&half rise=$&k td=1u
     let delay = tcd - tc
     let ahead = (time gt tcd - 200n) * (time lt tcd)
     let behind = (time gt tcd) * (time lt tcd + 200n)
-    let g = vecmax(v(xlow.xcore.top)*behind)/vecmax(v(xlow.xcore.vdis)*ahead)
+    let g = vecmax(v(xlow.xcore.node)*behind)/vecmax(v(xlow.xcore.xdac.c1)*ahead)
     let q = -1
     meas tran q integ i(vdd_low) from=0 to=$&tc
     let q = -q
@@ -69,7 +69,7 @@ echo "charge_end_low = $&qend"
 echo "time_end_low = $&tend"
 
 let half = v(vdd_high)[0]/2
-let dv = v(xhigh.xcore.top) - v(xhigh.xcore.vth)
+let dv = v(xhigh.xcore.node) - v(xhigh.xcore.vth)
 let tend = time[length(time) - 1]
 let k = 1
 let going = 1
@@ -82,11 +82,11 @@ while going
     let tx = -1
     meas tran tx when dv=0 fall=1 td=$&tc
     let tcd = -1
-    meas tran tcd when v(xhigh.xcore.conn_d)=$&half rise=$&k td=1u
+    meas tran tcd when v(xhigh.conn_delayed)=$&half rise=$&k td=1u
     let delay = tcd - tc
     let ahead = (time gt tcd - 200n) * (time lt tcd)
     let behind = (time gt tcd) * (time lt tcd + 200n)
-    let g = vecmax(v(xhigh.xcore.top)*behind)/vecmax(v(xhigh.xcore.vdis)*ahead)
+    let g = vecmax(v(xhigh.xcore.node)*behind)/vecmax(v(xhigh.xcore.xdac.c1)*ahead)
     let q = -1
     meas tran q integ i(vdd_high) from=0 to=$&tc
     let q = -q

@@ -21,3 +21,13 @@ puts "node_ratio_high = [dict get $high node_ratio]"
 puts "ratio_error_low_pct = [dict get $low ratio_error_pct]"
 puts "ratio_error_high_pct = [dict get $high ratio_error_pct]"
 puts "ratio_delta_pct = [expr {100.0 * abs($ratio_low / $ratio_high - 1.0)}]"
+
+# the same change as Vr per volt, through |d ln rho / d ln Vr| of the node bench at tt
+set sensitivity 0.611
+if {![info exists env(SIGNOFF_VDD)]} {
+    puts stderr "supply: SIGNOFF_VDD is not set"
+    exit 1
+}
+set vdd_low [expr {0.9 * $env(SIGNOFF_VDD)}]
+set vdd_high [expr {1.1 * $env(SIGNOFF_VDD)}]
+puts "ratio_delta_pct_v = [expr {100.0 * abs(log($ratio_low / $ratio_high)) / $sensitivity / ($vdd_high - $vdd_low)}]"

@@ -8,7 +8,8 @@ set gate_width 0.42
 set gate_pwidth 0.84
 set clear_width 0.42
 set clear_length 0.5
-set switch_width 0.42
+set switch_widths {0.42 0.42 0.84 1.68 3.36 6.72 13.44 26.88}
+set switch_finger 1.68
 set switch_kind nfet
 
 set cell mitdrop_stack
@@ -244,8 +245,11 @@ proc control {devices index x y} {
     set previous nfet
     set well {}
     foreach device $devices {
-        lassign $device kind width length left right gate
-        lassign [device $kind $width $length 1] name stripes top bottom ring
+        lassign $device kind width length left right gate fingers
+        if {$fingers eq {}} {
+            set fingers 1
+        }
+        lassign [device $kind [expr {$width / $fingers}] $length $fingers] name stripes top bottom ring
         lassign $ring rx ry
         if {$kind ne $previous} {
             set x [expr {$x + 1.0}]
@@ -253,30 +257,47 @@ proc control {devices index x y} {
         }
         set xc [expr {$x + $rx + 0.3}]
         place $name $xc $y
-        foreach stripe $stripes net [list $left $right] {
+        set count 0
+        foreach stripe $stripes {
+            set net [expr {$count % 2 ? $right : $left}]
             set sx [expr {$xc + $stripe}]
             paint_rect m1 [expr {$sx - 0.13}] [expr {$y - 0.16}] [expr {$sx + 0.13}] [expr {$y + 0.16}]
             square via1 $sx $y 0.13
             stub $sx $y [track_y upper $net] 0.19
             connect upper $net $index $sx
+            incr count
         }
         set body [expr {$kind eq "nfet" ? "vss" : "vdd"}]
         set tx [expr {$xc - $rx}]
         tie $tx [expr {$y + $ry}]
         stub $tx [expr {$y + $ry}] [track_y upper $body] 0.19
         connect upper $body $index $tx
-        set gx [expr {$xc + [lindex $bottom 0 0]}]
-        set gy [expr {$y + [lindex $bottom 0 1] - 0.05}]
-        paint_rect m1 [expr {$gx - 0.16}] [expr {$gy - 0.16}] [expr {$gx + 0.16}] [expr {$gy + 0.165}]
+        if {$fingers == 1} {
+            set gx [expr {$xc + [lindex $bottom 0 0]}]
+            set gy [expr {$y + [lindex $bottom 0 1] - 0.05}]
+            paint_rect m1 [expr {$gx - 0.16}] [expr {$gy - 0.16}] [expr {$gx + 0.16}] [expr {$gy + 0.165}]
+
+            # the unused upper gate contact is too small for metal1 on its own
+            foreach pad $top {
+                set px [expr {$xc + [lindex $pad 0]}]
+                set py [expr {$y + [lindex $pad 1]}]
+                paint_rect m1 [expr {$px - 0.16}] [expr {$py - 0.115}] [expr {$px + 0.16}] [expr {$py + 0.21}]
+            }
+        } else {
+            # gate contacts alternate top and bottom: two bars joined beyond the last stripe
+            set last [expr {$xc + [lindex $stripes end]}]
+            set gate_top [expr {$y + [lindex $top 0 1]}]
+            set gate_bottom [expr {$y + [lindex $bottom 0 1]}]
+            foreach row [list $gate_top $gate_bottom] pads [list $top $bottom] {
+                set px [expr {$xc + [lindex [lsort -real -index 0 $pads] 0 0]}]
+                paint_rect m1 [expr {$px - 0.16}] [expr {$row - 0.13}] [expr {$last + 0.62}] [expr {$row + 0.13}]
+            }
+            paint_rect m1 [expr {$last + 0.30}] [expr {$gate_bottom - 0.16}] [expr {$last + 0.62}] [expr {$gate_top + 0.13}]
+            set gx [expr {$last + 0.46}]
+            set gy $gate_bottom
+        }
         square via1 $gx $gy 0.13
         stub $gx $gy [track_y lower $gate] 0.19
-
-        # the unused upper gate contact is too small for metal1 on its own
-        foreach pad $top {
-            set px [expr {$xc + [lindex $pad 0]}]
-            set py [expr {$y + [lindex $pad 1]}]
-            paint_rect m1 [expr {$px - 0.16}] [expr {$py - 0.115}] [expr {$px + 0.16}] [expr {$py + 0.21}]
-        }
         connect lower $gate $index $gx
         if {$kind eq "pfet"} {
             lappend well [list [expr {$xc - $rx - 0.27}] [expr {$y - $ry - 0.27}] [expr {$xc + $rx + 0.27}] [expr {$y + $ry + 0.27}]]
@@ -298,25 +319,69 @@ proc link {net index x} {
     connect lower $net $index $x
 }
 
-# columns
+# control rows
+set global [list \
+    [list nfet $clear_width $clear_length node vss clr] \
+    [list nfet $gate_width 0.15 clr_b vss clr] \
+    [list pfet $gate_pwidth 0.15 clr_b vdd clr]]
+
+proc leg_controls {index} {
+    global clear_width clear_length gate_width gate_pwidth switch_kind switch_widths switch_finger
+    set devices [list \
+        [list nfet $clear_width $clear_length leg vss clear] \
+        [list nfet $clear_width $clear_length mid vss clear] \
+        [list nfet $gate_width 0.15 clear nand leg_en] \
+        [list nfet $gate_width 0.15 nand vss clr_b]]
+    if {$switch_kind eq "nfet"} {
+        set width [lindex $switch_widths $index]
+        set fingers [expr {int(ceil($width / $switch_finger - 1e-6))}]
+        lappend devices [list nfet $width 0.15 node leg leg_en $fingers]
+    } else {
+        lappend devices [list nfet $gate_width 0.15 leg_off vss leg_en]
+    }
+    lappend devices \
+        [list pfet $gate_pwidth 0.15 clear vdd leg_en] \
+        [list pfet $gate_pwidth 0.15 clear vdd clr_b]
+    if {$switch_kind eq "pfet"} {
+        lappend devices [list pfet $gate_pwidth 0.15 leg_off vdd leg_en]
+    }
+    return $devices
+}
+
+# the channel opens to fit the tallest control device
+set tallest 0.0
+for {set index 0} {$index < [llength $leg_units]} {incr index} {
+    foreach item [concat $global [leg_controls $index]] {
+        lassign $item kind width length - - - fingers
+        if {$fingers eq {}} {
+            set fingers 1
+        }
+        lassign [device $kind [expr {$width / $fingers}] $length $fingers] - - - - ring
+        set tallest [expr {max($tallest, [lindex $ring 1])}]
+    }
+}
+set upper_y -0.6
+set device_y [expr {[track_y upper clr_b] - 1.3 - $tallest}]
+set lower_y [expr {$device_y - $tallest - 0.7}]
+
+set right [control $global global 0.5 $device_y]
+link clr_b global [expr {$right + 0.3}]
+
+# legs, each a column over its control row
 set x 0.0
 set global_width 10.0
 set columns {}
 set index 0
 foreach units $leg_units {
-    set start $x
     lassign [device pfet $unit_width $unit_length [expr {min($units * $unit_devices, $row_fingers)}]] - - - - ring
     set column_x [expr {$global_width + $x + [lindex $ring 0] + 0.6}]
     lassign [leg_column $units $column_x 0.0] straps right top
     lappend columns [list $straps $top]
-    set x [expr {max($right - $global_width, $x + 21.0)}]
-    lappend region_x $start
+    set control_right [control [leg_controls $index] $index [expr {$global_width + $x}] $device_y]
+    link clear $index [expr {$control_right + 0.3}]
+    set x [expr {max($right, $control_right + 1.0) - $global_width}]
     incr index
 }
-
-set upper_y -0.6
-set device_y [expr {[track_y upper clr_b] - 2.2}]
-set lower_y [expr {$device_y - 1.6}]
 
 # straps down to the channel
 set index 0
@@ -327,38 +392,6 @@ foreach column $columns {
         paint_rect m4 [expr {$strap_x - 0.2}] [expr {$y - 0.2}] [expr {$strap_x + 0.2}] [expr {$top + 0.2}]
         connect upper $net $index $strap_x via3
     }
-    incr index
-}
-
-# clear logic
-set global {
-    {nfet 0.42 0.5 node vss clr}
-    {nfet 0.42 0.15 clr_b vss clr}
-    {pfet 0.84 0.15 clr_b vdd clr}
-}
-set right [control $global global 0.5 $device_y]
-link clr_b global [expr {$right + 0.3}]
-
-set index 0
-foreach start $region_x {
-    set local [list \
-        [list nfet $clear_width $clear_length leg vss clear] \
-        [list nfet $clear_width $clear_length mid vss clear] \
-        [list nfet $gate_width 0.15 clear nand leg_en] \
-        [list nfet $gate_width 0.15 nand vss clr_b]]
-    if {$switch_kind eq "nfet"} {
-        lappend local [list nfet $switch_width 0.15 node leg leg_en]
-    } else {
-        lappend local [list nfet $gate_width 0.15 leg_off vss leg_en]
-    }
-    lappend local \
-        [list pfet $gate_pwidth 0.15 clear vdd leg_en] \
-        [list pfet $gate_pwidth 0.15 clear vdd clr_b]
-    if {$switch_kind eq "pfet"} {
-        lappend local [list pfet $gate_pwidth 0.15 leg_off vdd leg_en]
-    }
-    set right [control $local $index [expr {$global_width + $start}] $device_y]
-    link clear $index [expr {$right + 0.3}]
     incr index
 }
 

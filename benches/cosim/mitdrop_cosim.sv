@@ -8,6 +8,7 @@ module mitdrop_cosim #(
     output logic       set,
     output logic       dac_bit,
     output logic       share,
+    output logic       swap,
     output logic       clr,
     output logic       conn,
     output logic [3:0] phase,
@@ -106,18 +107,20 @@ endmodule
 module mitdrop_cosim_pair (
     input  logic        det_low,
     input  logic        det_high,
-    output logic [18:0] low,
-    output logic [18:0] high
+    output logic [19:0] low,
+    output logic [19:0] high
 );
 
     mitdrop_cosim #(.NAME("_low")) circuit_low (
-        .det(det_low), .rst(low[18]), .set(low[17]), .dac_bit(low[16]), .share(low[15]),
-        .clr(low[14]), .conn(low[13]), .phase(low[12:9]), .leg_en(low[8:1]), .finished(low[0])
+        .det(det_low), .rst(low[19]), .set(low[18]), .dac_bit(low[17]), .share(low[16]),
+        .swap(low[15]), .clr(low[14]), .conn(low[13]), .phase(low[12:9]), .leg_en(low[8:1]),
+        .finished(low[0])
     );
 
     mitdrop_cosim #(.NAME("_high")) circuit_high (
-        .det(det_high), .rst(high[18]), .set(high[17]), .dac_bit(high[16]), .share(high[15]),
-        .clr(high[14]), .conn(high[13]), .phase(high[12:9]), .leg_en(high[8:1]), .finished(high[0])
+        .det(det_high), .rst(high[19]), .set(high[18]), .dac_bit(high[17]), .share(high[16]),
+        .swap(high[15]), .clr(high[14]), .conn(high[13]), .phase(high[12:9]), .leg_en(high[8:1]),
+        .finished(high[0])
     );
 
 endmodule
