@@ -53,17 +53,18 @@ xsettle11 vdd 0 low setp high shp low low low mitdrop_dac
 
 .control
 save sweep vdd
-+ @m.xron.xmntcn2.msky130_fd_pr__nfet_01v8[gds] @m.xron.xmptcn2.msky130_fd_pr__pfet_01v8[gds]
++ @m.xron.xmntcn2.msky130_fd_pr__nfet_01v8[gds]
 + @m.xron.xmntsh.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xron.xmptsh.msky130_fd_pr__pfet_01v8[gds]
 op
 let top = v(vdd)
 set top = $&top
 dc vsweep 0 $top 0.01
-let ron_conn = 1/(@m.xron.xmntcn2.msky130_fd_pr__nfet_01v8[gds] + @m.xron.xmptcn2.msky130_fd_pr__pfet_01v8[gds])
+* conn only ever passes a start, which lies below half the supply
+let ron_conn = (sweep le $top/2)/@m.xron.xmntcn2.msky130_fd_pr__nfet_01v8[gds]
 let ron_share = 1/(@m.xron.xmntsh.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xron.xmptsh.msky130_fd_pr__pfet_01v8[gds])
 let ron_conn_kohm = vecmax(ron_conn)/1000
 let ron_share_kohm = vecmax(ron_share)/1000
-echo "ron_conn_kohm = $&ron_conn_kohm"
+echo "ron_conn_to_half_vdd_kohm = $&ron_conn_kohm"
 echo "ron_share_kohm = $&ron_share_kohm"
 
 * set-high, set-low and reset, each with its plate at its own rail; a let lives in its own plot, so each figure is printed at once

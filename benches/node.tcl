@@ -25,14 +25,16 @@ set temperature [setting SIGNOFF_TEMP]
 
 # bench settings from the tolerance study in the design notes
 set reltol [setting NODE_RELTOL 1e-5]
-set max_step [setting NODE_STEP 40e-9]
+set max_step [setting NODE_STEP 100e-9]
+set options [setting NODE_OPTIONS abstol=1e-15]
 
-# studies only: loads taken off the node (no_detector, or fixed_legs for leg enables at 1.8 V at
-# every supply) and the DAC roles run
+# studies only: loads taken off the node (no_detector; fixed_legs for leg enables at 1.8 V at
+# every supply; fixed_dac for the DAC and its controls on 1.8 V with the mid codes at every
+# supply; fixed_vth for the detector's reference from a divider on 1.8 V) and the DAC roles run
 set loads [setting NODE_LOADS all]
 set roles [setting NODE_ROLES {0 1}]
-if {$loads ni {all no_detector fixed_legs}} {
-    error "NODE_LOADS must be all, no_detector or fixed_legs, not '$loads'"
+if {$loads ni {all no_detector fixed_legs fixed_dac fixed_vth}} {
+    error "NODE_LOADS must be all, no_detector, fixed_legs, fixed_dac or fixed_vth, not '$loads'"
 }
 if {0 ni $roles || [llength [lsort -unique $roles]] != [llength $roles] || [llength [lsearch -all -not $roles {[01]}]]} {
     error "NODE_ROLES must hold role 0 and may hold role 1, not '$roles'"
@@ -93,21 +95,28 @@ proc conn_time {} {
 # one circuit: the real DAC, stack, detector, bias and divider on their own supply
 proc circuit {name supply vdd code swap select} {
     global loads
+    set dac_supply [expr {$loads eq "fixed_dac" ? "mid" : $supply}]
+    set dac_level [expr {$loads eq "fixed_dac" ? 1.8 : $vdd}]
     set lines [list "* $name: code $code, swap $swap, $vdd V" \
-        "xdac_$name $supply 0 rst_$name set_$name bit_$name share_$name swap_$name conn_$name node_$name mitdrop_dac" \
+        "xdac_$name $dac_supply 0 rst_$name set_$name bit_$name share_$name swap_$name conn_$name node_$name mitdrop_dac" \
         "xstack_$name $supply 0 node_$name clr_$name [join [lmap i {0 1 2 3 4 5 6 7} {string cat leg${i}_$name}]] mitdrop_stack" \
         "xdiv_$name $supply 0 vth_$name mitdrop_divider" \
         "xbias_$name $supply 0 pbias_$name mitdrop_bias"]
-    if {$loads ne "no_detector"} {
+    if {$loads eq "fixed_vth"} {
+        lappend lines "xdivf_$name mid 0 vthf_$name mitdrop_divider" \
+            "xdet_$name $supply 0 node_$name vthf_$name pbias_$name det_$name mitdrop_detector" \
+            "cdet_$name det_$name 0 2f"
+    } elseif {$loads ne "no_detector"} {
         lappend lines "xdet_$name $supply 0 node_$name vth_$name pbias_$name det_$name mitdrop_detector" \
             "cdet_$name det_$name 0 2f"
     }
     set sequence [controls $code]
     foreach signal {rst set bit share clr conn} {
-        lappend lines "v${signal}_$name ${signal}_source_$name 0 [pwl [dict get $sequence $signal] $vdd]" \
+        set level [expr {$signal eq "clr" ? $vdd : $dac_level}]
+        lappend lines "v${signal}_$name ${signal}_source_$name 0 [pwl [dict get $sequence $signal] $level]" \
             "r${signal}_$name ${signal}_source_$name ${signal}_$name 1k"
     }
-    lappend lines "vswap_$name swap_source_$name 0 [expr {$swap * $vdd}]" "rswap_$name swap_source_$name swap_$name 1k"
+    lappend lines "vswap_$name swap_source_$name 0 [expr {$swap * $dac_level}]" "rswap_$name swap_source_$name swap_$name 1k"
     for {set i 0} {$i < 8} {incr i} {
         set level [expr {$i > $select ? 0 : $loads eq "fixed_legs" ? 1.8 : $vdd}]
         lappend lines "vleg${i}_$name leg${i}_source_$name 0 $level" "rleg${i}_$name leg${i}_source_$name leg${i}_$name 1k"
@@ -116,13 +125,13 @@ proc circuit {name supply vdd code swap select} {
 }
 
 proc run_deck {name supplies_used body stop step vectors} {
-    global folder header netlist reltol
+    global folder header netlist reltol options
     set deck [file join $folder $name.sp]
     set data [file join $folder $name.txt]
     set log [file join $folder $name.log]
     file delete -force $data
     set lines [list "node $name" ".include \"$header\"" ".include \"$netlist\"" \
-        ".option gmin=1e-15 reltol=$reltol" ""]
+        ".option gmin=1e-15 reltol=$reltol $options" ""]
     foreach {supply vdd} $supplies_used {
         lappend lines "v$supply $supply 0 $vdd"
     }
@@ -154,11 +163,19 @@ if {$fixed ne "none"} {
     lassign [split $fixed :] select expected_us
     set expected [expr {$expected_us * 1e-6}]
 } else {
-    set probe [run_deck probe [list mid $vdd_mid] [circuit probe mid $vdd_mid $r_mid 0 7] 4e-3 200e-9 \
-        {v(node_probe) v(vth_probe)}]
-    set times [dict get $probe time]
-    set crossing [node::falling_crossing $times [dict get $probe v(node_probe)] [dict get $probe v(vth_probe)] \
-        [conn_time]]
+    # a short window first, the long one only where the crossing is slow
+    foreach probe_stop {500e-6 4e-3} {
+        set probe [run_deck probe [list mid $vdd_mid] [circuit probe mid $vdd_mid $r_mid 0 7] $probe_stop 200e-9 \
+            {v(node_probe) v(vth_probe)}]
+        set times [dict get $probe time]
+        if {![catch {node::falling_crossing $times [dict get $probe v(node_probe)] [dict get $probe v(vth_probe)] \
+            [conn_time]} crossing]} {
+            break
+        }
+        if {$probe_stop == 4e-3} {
+            error "probe: $crossing"
+        }
+    }
     set select [node::select_for [expr {($crossing - [conn_time]) / $::node::clock}] $target_count]
     set expected [expr {($crossing - [conn_time]) * (1 << (7 - $select))}]
 }
@@ -168,8 +185,10 @@ puts stderr "select $select, [format %.1f [expr {$expected * 1e6}]] us expected 
 set names {}
 set body {}
 foreach {supply vdd} $supplies {
-    set r [dict get $r_of $supply]
-    foreach swap $roles {
+    set r [dict get $r_of [expr {$loads eq "fixed_dac" ? "mid" : $supply}]]
+
+    # the mid supply serves S alone, so it runs in role 0 only
+    foreach swap [expr {$supply eq "mid" ? 0 : $roles}] {
         set index 0
         foreach code [node::codes $r] {
             incr index
@@ -233,7 +252,7 @@ proc ratio_of {prefix} {
     return [node::ratio [lmap index {1 2 3} {dict get $result ${prefix}_$index cross}]]
 }
 foreach {supply vdd} $supplies {
-    foreach swap $roles {
+    foreach swap [expr {$supply eq "mid" ? 0 : $roles}] {
         dict set ratios $supply $swap [ratio_of ${supply}_s$swap]
     }
 }
@@ -271,7 +290,7 @@ foreach name $names {
     }
 }
 foreach {supply vdd} $supplies {
-    foreach swap $roles {
+    foreach swap [expr {$supply eq "mid" ? 0 : $roles}] {
         puts "ratio_${supply}_s$swap = [format %.7f [dict get $ratios $supply $swap]]"
     }
 }

@@ -45,6 +45,9 @@ Delay line too fast at ff_hot
 Detector and bias
 -----------------
 
+Pair's tail collapsed at the low supply
+   The first pair (pfet_01v8, W = 8 um, L = 2 um) needed a Vsg of about 1.09 V at ss and 0 C, so with the node at its top start the tail sat only millivolts below vdd at 1.62 V and the tail source left saturation. The pair's gate then loaded the node at the low supply only. The pair and its load are now lvt devices of W = 16 um, L = 4 um, and the second-stage device an lvt nfet of W = 2 um, L = 1 um. A DC sweep at 1.62 V with the node at 0.66, 0.73 and 0.83 V gave a headroom (vdd minus tail) of 348, 279 and 181 mV at ss and 0 C, 477, 407 and 308 mV at tt, 630, 561 and 462 mV at ff and 70 C, and 464, 395 and 296 mV at ss and 70 C, with at least 151 mV across the pair at the threshold. An intermediate lvt pair of W = 8 um, L = 2 um gave an offset sigma of 4.0 mV over 50 seeds and was dropped; the final pair gives 2.03 mV (offset bench at tt, 50 seeds), a rise of 0.19 us and a start-up of 9.06 us at worst (ss_cold).
+
 Input pair too small for 3 mV
    At 8 um2 a device the offset sigma was 3.19 mV over 30 seeds. The kit's PMOS matching constant (5.856 mV um) gives 2.93 mV from the pair alone at that size. The pair and the load are now 16 um2 each, which gives 2.13 mV over 50 seeds at tt (``signoff sim signoff/mitdrop.toml offset --corner tt --samples 50``).
 
@@ -56,6 +59,91 @@ Start-up pull-up drew current after start
 
 A bias that never starts could pass the start-up figure
    A final current near zero lies within 10% of itself, so the startup bench first requires at least 0.2 uA at the end of each ramp, and prints no figure otherwise.
+
+Node and simulation accuracy
+----------------------------
+
+The default tolerances spoiled the ratio
+   A tolerance study ran the node bench at tt in role 0 at select 4 (``NODE_ROLES=0 NODE_SELECT=4:193.5`` with ``NODE_RELTOL``, ``NODE_STEP`` and ``NODE_OPTIONS``, one netlist for every run). The table gives the ratio at 1.62 and 1.98 V, the change converted to %/V through the measured S, and the ngspice CPU time of the nine circuits.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - reltol
+        - abstol
+        - max step
+        - ratio at 1.62 V
+        - ratio at 1.98 V
+        - change
+        - CPU
+      * - 1e-3
+        - 1e-12
+        - 40 ns
+        - 0.18583
+        - 0.20861
+        - 14.8 %/V
+        - 278 s
+      * - 1e-3
+        - 1e-12
+        - 100 ns
+        - 0.19069
+        - 0.18422
+        - 42.9 %/V
+        - 186 s
+      * - 1e-4
+        - 1e-12
+        - 40 ns
+        - 0.18384
+        - 0.18665
+        - 5.62 %/V
+        - 322 s
+      * - 1e-4
+        - 1e-12
+        - 100 ns
+        - 0.18560
+        - 0.18586
+        - 0.58 %/V
+        - 237 s
+      * - 1e-5
+        - 1e-12
+        - 40 ns
+        - 0.186048
+        - 0.185727
+        - 0.72 %/V
+        -
+      * - 1e-5
+        - 1e-12
+        - 100 ns
+        - 0.186039
+        - 0.185728
+        - 0.70 %/V
+        - 336 s
+      * - 1e-4
+        - 1e-15
+        - 40 ns
+        - 0.186002
+        - 0.185729
+        - 0.61 %/V
+        - 384 s
+      * - 1e-5
+        - 1e-15
+        - 100 ns
+        - 0.186030
+        - 0.185713
+        - 0.71 %/V
+        - 350 s
+      * - 1e-6
+        - 1e-12
+        - 15 ns
+        - 0.186026
+        - 0.185718
+        - 0.69 %/V
+        - 838 s
+
+   At the default reltol the ratio moved by up to 11% between supplies and did not even keep its sign. The default abstol (1 pA) is coarse against a stack current of picoamperes near the threshold, and setting it to 1e-15 A made reltol 1e-4 agree with the tightest run within 0.013%. The node bench runs at reltol 1e-5, abstol 1e-15 A and steps of at most 100 ns, which agrees with the run at reltol 1e-6 and 15 ns steps within 0.003%.
+
+Every load on the node moved the ratio with the supply
+   With the first-cut DAC (a transmission-gate conn switch with its NMOS gate on vdd) the node bench at tt gave a ratio change of 1.30% between 1.62 and 1.98 V (5.87 %/V through S = 0.61). The starts after conn differed by up to 1.3 mV between supplies at matched codes. With the DAC's switches resized (conn switch of W = 16 um, L = 0.25 um, plate switches of L = 0.25 and 1 um) the plates matched between supplies within 0.02% in their differences, and the change fell to 0.147% (0.61 %/V). Taking the loads off one at a time at the same settings gave 0.147% with every load, 0.144% with the leg enables on a fixed 1.8 V, 0.083% with the DAC and its controls on a fixed 1.8 V, 0.113% with the detector's reference from a divider on 1.8 V, and 0.015% (0.06 %/V) without the detector. The detector is therefore the largest remaining share. Its pair is not a plain capacitive load: above the threshold the open-loop five-transistor pair steers its whole tail through the node-side device, so the tail follows the node, and at conn the tail lags the node for about a microsecond while its source charges it. The node then droops by up to 25 mV and recovers, and near the lowest start a few millivolts stay for tens of microseconds. The pair was resized as a trial: lvt W = 8 um, L = 4 um gave 0.70 %/V and W = 4 um, L = 4 um with a load of W = 2 um, L = 12 um gave 0.93 %/V, both worse than W = 16 um, L = 4 um.
 
 Logic and co-simulation
 -----------------------

@@ -88,3 +88,65 @@ Second review
      - serious
      - Partly handled. The step bench chooses its select from a first discharge so that the crossing lies near 200 us at every corner, which gives several hundred counts in N1 - N2 for one group. It does not run the production select with the search's own number of groups, which is too long on transistors.
      - pending ``step_search_groups``
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was reviewed from its netlists, benches and waveforms, with short runs at tt at a tight tolerance, a DC study of one stack unit with gmin made negligible, and the dac bench at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R9
+     - Starts of 0.75, 0.56 and 0.38 V matched at 1.62 and 1.98 V at tt. The detector's pair (W = 8 um, L = 2 um) needs its tail about 1 V above the node, so at 1.62 V the tail source leaves saturation and the pair's gate charge loads the node at the low supply only. The ratio moved 1.49% between the supplies.
+     - fatal
+     - The pair and its load are lvt devices of W = 16 um, L = 4 um, so the tail stays 180 to 350 mV below vdd with the node at the highest start at 1.62 V at every corner.
+     - node bench, tail_headroom_mv at every corner; offset and startup benches
+   * - R10
+     - The budget assumed a sensitivity d ln rho/d ln Vr of about 2.1. The first cut gives 0.6 to 1.0, because the top start is in moderate inversion, so 1.5 %/V leaves the node a ratio change of about 0.12% between 1.62 and 1.98 V.
+     - serious
+     - The node bench measures S by scaling the starts and converts the ratio change between supplies to %/V, which the node_supply row bounds at 0.35 %/V at every corner. The supply bench prints its change in %/V beside ratio_delta_pct.
+     - node bench (node_supply); supply bench
+   * - R11
+     - With the detector on an ideal copy of the node the ratio still moved 0.47% between supplies. A switch in series with the node whose drop at the top start depends on its gate drive makes the node's current depend on VDD.
+     - serious
+     - The conn switches in the DAC are PMOS devices driven to vss, each with its n-well on its own plate, so their drop depends on the plate voltage alone. The loads were taken off the node one at a time in the node bench to find the rest.
+     - node bench with NODE_LOADS set (design notes)
+   * - R12
+     - ngspice's default gmin parallels each stack device and adds 32% to a unit's current at the threshold at ss and 0 C.
+     - serious
+     - Every configuration sets gmin to 1e-15 S, and the unit is characterised as one diode-connected device at V/2.
+     - every bench; make unit
+   * - R13
+     - At the default tolerance the ratio of runs whose time steps differ moves by up to 2%, against a figure that matters at 0.15%.
+     - serious
+     - A tolerance study on the node bench chose the setting at which the ratio moves less than 0.02% against the next tighter one.
+     - tolerance study in the design notes; node bench
+   * - R14
+     - The cross bench loaded the node with a PMOS stand-in in place of the detector, so the stack curve and t512 were measured under the wrong load.
+     - serious
+     - The cross bench loads the node with the real detector, bias and divider.
+     - cross bench
+   * - R15
+     - cross_512 at ss. With gmin made negligible no K up to 0.25, code set or pfet_01v8 geometry brings the span under the 80x that a 2x select step leaves.
+     - serious
+     - K stays 1/10. The row goes through three recorded attempts and stays pending with its best figure.
+     - cross bench; pending cross_512
+   * - R16
+     - dac_dnl with mismatch at ss_cold and ff_hot. At ss_cold every major carry stepped down (an incomplete share), and at ff_hot the accumulating plate leaked about 0.9% of its charge during the conversion.
+     - fatal
+     - The DAC's switches were resized for settling at ss and 0 C and for leakage at ff and 70 C, and dac_dnl runs its 30 seeds at every corner.
+     - dac_dnl at every corner; node bench starts
+   * - P4
+     - The DAC's ratio error, amplified 8 to 11 codes of r a LSB, costs about 0.9 %/V where m2 crosses 256.
+     - fatal
+     - Each capacitor has its own set, reset and conn switches, and the sequencer trades the roles of C1 and C2 on alternate groups (input swap of the core).
+     - dac bench in both roles; logic bench (role trade); node bench in both roles
+
+The review of the revised plan also raised P1 to P3 (calibration of the phase taps against the clock, even phases within a step, and the count quantisation at the hot end). They belong to the search logic and the model and are listed in the pending file with them.

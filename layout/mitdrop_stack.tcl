@@ -10,7 +10,7 @@ set clear_width 0.42
 set clear_length 0.5
 set switch_widths {0.42 0.42 0.84 1.68 3.36 6.72 13.44 26.88}
 set switch_finger 1.68
-set switch_kind nfet
+set switch_kinds {pfet pfet pfet pfet pfet nfet nfet nfet}
 
 set cell mitdrop_stack
 set ports {vdd vss node clr leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6 leg_en7}
@@ -181,15 +181,16 @@ proc block {fingers x top source_strap drain_strap {gate_strap {}}} {
 
 # one leg from the top: its switch in a well on node, the upper devices in a well on
 # leg, the lower devices in a well on mid
-proc leg_column {units x bottom} {
+proc leg_column {units index x bottom} {
     global unit_devices row_fingers
+    set kind [lindex $::switch_kinds $index]
     set fingers [expr {$units * $unit_devices}]
     lassign [device pfet $::unit_width $::unit_length [expr {min($fingers, $row_fingers)}]] - - - - ring
     lassign $ring rx ry
     set pitch [expr {2 * $ry + 1.0}]
     set blocks [list $fingers $fingers]
     set nets {leg mid vss}
-    if {$::switch_kind eq "pfet"} {
+    if {$kind eq "pfet"} {
         set blocks [linsert $blocks 0 $units]
         lappend nets node leg_off
     }
@@ -206,7 +207,7 @@ proc leg_column {units x bottom} {
     }
     set y $top
     dict with straps {
-        if {$::switch_kind eq "pfet"} {
+        if {$kind eq "pfet"} {
             set y [block $units $x $y $node $leg $leg_off]
         }
         set y [block $fingers $x $y $leg $mid]
@@ -326,13 +327,14 @@ set global [list \
     [list pfet $gate_pwidth 0.15 clr_b vdd clr]]
 
 proc leg_controls {index} {
-    global clear_width clear_length gate_width gate_pwidth switch_kind switch_widths switch_finger
+    global clear_width clear_length gate_width gate_pwidth switch_kinds switch_widths switch_finger
+    set kind [lindex $switch_kinds $index]
     set devices [list \
         [list nfet $clear_width $clear_length leg vss clear] \
         [list nfet $clear_width $clear_length mid vss clear] \
         [list nfet $gate_width 0.15 clear nand leg_en] \
         [list nfet $gate_width 0.15 nand vss clr_b]]
-    if {$switch_kind eq "nfet"} {
+    if {$kind eq "nfet"} {
         set width [lindex $switch_widths $index]
         set fingers [expr {int(ceil($width / $switch_finger - 1e-6))}]
         lappend devices [list nfet $width 0.15 node leg leg_en $fingers]
@@ -342,7 +344,7 @@ proc leg_controls {index} {
     lappend devices \
         [list pfet $gate_pwidth 0.15 clear vdd leg_en] \
         [list pfet $gate_pwidth 0.15 clear vdd clr_b]
-    if {$switch_kind eq "pfet"} {
+    if {$kind eq "pfet"} {
         lappend devices [list pfet $gate_pwidth 0.15 leg_off vdd leg_en]
     }
     return $devices
@@ -375,7 +377,7 @@ set index 0
 foreach units $leg_units {
     lassign [device pfet $unit_width $unit_length [expr {min($units * $unit_devices, $row_fingers)}]] - - - - ring
     set column_x [expr {$global_width + $x + [lindex $ring 0] + 0.6}]
-    lassign [leg_column $units $column_x 0.0] straps right top
+    lassign [leg_column $units $index $column_x 0.0] straps right top
     lappend columns [list $straps $top]
     set control_right [control [leg_controls $index] $index [expr {$global_width + $x}] $device_y]
     link clear $index [expr {$control_right + 0.3}]

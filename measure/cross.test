@@ -101,6 +101,28 @@ test crossing-time-6 {a node that never falls back through vth fails} -body {
     cross::crossing_time $table 1.8
 } -returnCodes error -match glob -result {no fall crossing*}
 
+test crossing-time-7 {a falling start edge and a fixed level, with the node already above it} -body {
+    # the charge switch opens at 1 us, the node falls 0.8 V in 1000 us from 0.8 V
+    set table [cross_discharge 0.2]
+    dict set table v(charge) [lmap level [dict get $table v(conn)] {expr {1.8 - $level}}]
+    dict set table v(node) [lreplace [dict get $table v(node)] 0 2 0.8 0.8 0.8]
+    dict unset table v(vth)
+    format %.4f [expr {[cross::crossing_time $table 1.8 {v(charge) fall} 0.18] * 1e6}]
+} -result 775.0005
+
+test crossing-time-8 {a fixed level above the vector's gives an earlier crossing} -body {
+    set table [cross_discharge 0.2]
+    format %.4f [expr {[cross::crossing_time $table 1.8 {v(conn) rise} 0.4] * 1e6}]
+} -result 500.0005
+
+test crossing-time-9 {an unknown edge fails} -body {
+    cross::crossing_time [cross_discharge 0.2] 1.8 {v(conn) up}
+} -returnCodes error -result {unknown edge: up}
+
+test crossing-time-10 {a missing start vector fails} -body {
+    cross::crossing_time [cross_discharge 0.2] 1.8 {v(charge) fall} 0.18
+} -returnCodes error -result {missing vector v(charge)}
+
 test rising-steps-1 {eight rising times give seven steps} -body {
     cross::rising_steps {10 11 12 13 14 15 16 17}
 } -result 7
@@ -159,21 +181,23 @@ test sequence-3 {a code out of range fails} -body {
     cross::sequence 1024
 } -returnCodes error -result {code out of range: 1024}
 
-test sequence-4 {the plate is charged while clr is high and released before conn} -body {
+test sequence-4 {the stack-alone node is released by clr early and held until conn would rise} -body {
     set sequence [cross::sequence 512]
     set clock 62.5e-9
     set charge [dict get $sequence charge]
     list [expr {round([lindex $charge 1 0] / $clock)}] [expr {round([lindex $charge end 0] / $clock)}] \
-        [lindex $charge end 1] [expr {round([lindex [dict get $sequence clr] end 0] / $clock)}]
-} -result {1 175 0 176}
+        [lindex $charge end 1] [expr {round([lindex [dict get $sequence plate_clr] end 0] / $clock)}]
+} -result {16 177 0 16}
 
-test deck-1 {the plate deck uses kit switches, gmin 1e-15 and one thread} -body {
+test deck-1 {the plate deck holds kit devices only, with gmin 1e-15 and one thread} -body {
     set deck [cross::deck "cross test" header.spice cells.spice 512 4 1e-3 data.txt {} plate]
     list [regexp -line {^\.option gmin=1e-15} $deck] [regexp -line {^set num_threads=1$} $deck] \
         [regexp -nocase -line {^s(?!et\s|ave\s)\S*\s} $deck] [regexp -nocase {\ssw\s} $deck] \
-        [regexp -line {^xconnn plate conn node 0 sky130_fd_pr__nfet_01v8} $deck] \
-        [regexp -line {^xdac } $deck]
-} -result {1 1 0 0 1 0}
+        [regexp -line {^xcharge node charge start 0 sky130_fd_pr__nfet_01v8 } $deck] \
+        [regexp -line {^xload vdd node vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=16 } $deck] \
+        [llength [regexp -all -inline -line {^x\S+ .* mitdrop_\S+$} $deck]] \
+        [regexp -line {^vclr clr_source 0 pwl\(0 \{1\*vdd\} 1\.000000e-06 } $deck]
+} -result {1 1 0 0 1 1 1 1}
 
 test deck-2 {the dac deck loads the node with the detector, bias and divider} -body {
     set deck [cross::deck "cross test" header.spice cells.spice 512 4 1e-3 data.txt {} dac]

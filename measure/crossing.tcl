@@ -60,26 +60,42 @@ proc cross::first_crossing {times signal level direction {start -1e99}} {
     error "no $direction crossing of $level after $start"
 }
 
-# crossing time of the node falling through vth, measured from conn rising through half supply
-proc cross::crossing_time {table vdd} {
-    foreach name {time v(node) v(vth) v(conn)} {
+# crossing time of the node falling through the threshold (a vector, or a level in volts),
+# measured from the start vector's edge through half supply
+proc cross::crossing_time {table vdd {start {v(conn) rise}} {threshold v(vth)}} {
+    lassign $start start_vector edge
+    if {$edge ni {rise fall}} {
+        error "unknown edge: $edge"
+    }
+    set names [list time v(node) $start_vector]
+    if {![string is double -strict $threshold]} {
+        lappend names $threshold
+    }
+    foreach name $names {
         if {![dict exists $table $name]} {
             error "missing vector $name"
         }
     }
     set times [dict get $table time]
-    set start [cross::first_crossing $times [dict get $table v(conn)] [expr {$vdd / 2.0}] rise]
+    set begin [cross::first_crossing $times [dict get $table $start_vector] [expr {$vdd / 2.0}] $edge]
 
-    # node against vth as one difference, so a moving vth is followed
-    set difference {}
-    foreach level [dict get $table v(node)] vth [dict get $table v(vth)] {
-        lappend difference [expr {$level - $vth}]
+    # node against the threshold as one difference, so a moving vth is followed
+    set node [dict get $table v(node)]
+    if {[string is double -strict $threshold]} {
+        set levels [lrepeat [llength $node] $threshold]
+    } else {
+        set levels [dict get $table $threshold]
     }
+    set difference [lmap level $node vth $levels {expr {$level - $vth}}]
 
-    # the node must first rise above vth after conn, then fall through it
-    set above [cross::first_crossing $times $difference 0.0 rise $start]
+    # the node must be above the threshold after the start, then fall through it
+    if {[cross::value_at $times $difference $begin] > 0} {
+        set above $begin
+    } else {
+        set above [cross::first_crossing $times $difference 0.0 rise $begin]
+    }
     set crossing [cross::first_crossing $times $difference 0.0 fall $above]
-    return [expr {$crossing - $start}]
+    return [expr {$crossing - $begin}]
 }
 
 proc cross::rising_steps {crossing_times} {

@@ -1,4 +1,6 @@
-.PHONY: dac-switch dac-crossings dac-alone
+.PHONY: dac-switch dac-crossings dac-alone dac-seeds
+
+DAC_CORNER ?= tt
 
 DAC_CELLS := mitdrop_dac mitdrop_stack mitdrop_detector mitdrop_divider mitdrop_bias
 DAC_NETLISTS := $(DAC_CELLS:%=build/xschem/%.spice)
@@ -117,3 +119,7 @@ dac-crossings: build/dac/dac.toml $(DAC_NETLISTS) vectors
 	for corner in ss_cold_passives_low ff_hot_low_supply ff_hot_passives_high; do \
 	  signoff sim build/dac/dac.toml dac --corner $$corner --samples 0 --out build/dac/crossing_$$corner || exit 1; \
 	done
+
+# the locked row's 30 seeds at one corner, two at a time
+dac-seeds: $(DAC_NETLISTS) vectors
+	signoff sim signoff/mitdrop.toml dac --corner $(DAC_CORNER) -j 2 --out build/dac/seeds_$(DAC_CORNER)

@@ -911,13 +911,13 @@ C {devices/lab_pin.sym} 320 0 0 0 {name=l219 lab=rs}
 C {devices/lab_pin.sym} 360 0 0 1 {name=l220 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MNtcn1
 L=0.25
-W=10
+W=16
 nf=1
 mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -926,23 +926,6 @@ C {devices/lab_pin.sym} 680 -30 0 1 {name=l221 lab=c1}
 C {devices/lab_pin.sym} 680 30 0 1 {name=l222 lab=node}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l223 lab=cn1}
 C {devices/lab_pin.sym} 680 0 0 1 {name=l224 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 980 0 0 0 {name=MPtcn1
-L=0.25
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -30 0 1 {name=l225 lab=c1}
-C {devices/lab_pin.sym} 1000 30 0 1 {name=l226 lab=node}
-C {devices/lab_pin.sym} 960 0 0 0 {name=l227 lab=cn1b}
-C {devices/lab_pin.sym} 1000 0 0 1 {name=l228 lab=c1}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPthi2
 L=0.25
 W=1
@@ -996,13 +979,13 @@ C {devices/lab_pin.sym} 1920 0 0 0 {name=l239 lab=rs}
 C {devices/lab_pin.sym} 1960 0 0 1 {name=l240 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2260 0 0 0 {name=MNtcn2
 L=0.25
-W=10
+W=16
 nf=1
 mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -1011,25 +994,8 @@ C {devices/lab_pin.sym} 2280 -30 0 1 {name=l241 lab=c2}
 C {devices/lab_pin.sym} 2280 30 0 1 {name=l242 lab=node}
 C {devices/lab_pin.sym} 2240 0 0 0 {name=l243 lab=cn2}
 C {devices/lab_pin.sym} 2280 0 0 1 {name=l244 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 0 0 0 {name=MPtcn2
-L=0.25
-W=10
-nf=1
-mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 2600 -30 0 1 {name=l245 lab=c2}
-C {devices/lab_pin.sym} 2600 30 0 1 {name=l246 lab=node}
-C {devices/lab_pin.sym} 2560 0 0 0 {name=l247 lab=cn2b}
-C {devices/lab_pin.sym} 2600 0 0 1 {name=l248 lab=c2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 0 0 0 {name=MNtsh
-L=0.5
+L=1
 W=2
 nf=1
 mult=1
@@ -1047,13 +1013,13 @@ C {devices/lab_pin.sym} 2880 0 0 0 {name=l251 lab=sh}
 C {devices/lab_pin.sym} 2920 0 0 1 {name=l252 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3220 0 0 0 {name=MPtsh
 L=0.25
-W=10
+W=16
 nf=1
 mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -1064,8 +1030,8 @@ C {devices/lab_pin.sym} 3200 0 0 0 {name=l255 lab=shb}
 C {devices/lab_pin.sym} 3240 0 0 1 {name=l256 lab=vdd}
 T {set-high pfet 1/0.25: 7 kOhm at ss, 0 C, 1.62 V; L of 0.25 keeps its off leakage near 0.2 pA at ff and 70 C, where L = 0.15 leaks nA} -300 80 0 0 0.2 0.2 {}
 T {set-low and reset nfet 1/1: under 1 pA off at ff and 70 C, 4.4 kOhm at ss, 0 C} -300 110 0 0 0.2 0.2 {}
-T {share: lvt nfet 2/0.5 carries mid-rail at ss, 0 C, 1.62 V, where regular devices are off; pfet 10/0.25 takes the top; lvt pfets leak 60 nA/um at ff and 70 C, so none is used} -300 140 0 0 0.2 0.2 {}
-T {conn: nfet 10/0.25 for a drop of 0.35 mV at 300 nA and 0.7 V at ss, 0 C, 1.62 V; pfet 10/0.25 with its n-well on its own plate, so its Vsg is the plate voltage at any supply} -300 170 0 0 0.2 0.2 {}
+T {share: lvt nfet 2/1 carries mid-rail at ss, 0 C, 1.62 V, where regular devices are off; pfet 16/0.25 takes the top; lvt pfets leak 60 nA/um at ff and 70 C, so none is used} -300 140 0 0 0.2 0.2 {}
+T {conn: nfet 16/0.25, 0.17 mV at 300 nA and 0.7 V at tt and 1.62 V; a pfet with its well on the plate passes nothing at 0.7 V and adds a junction to the plate, so none is used} -300 170 0 0 0.2 0.2 {}
 T {both plates see the same devices in either role} -300 200 0 0 0.2 0.2 {}
 T {estimated wire loads} -400 320 0 0 0.5 0.5 {}
 C {devices/capa.sym} -300 400 0 0 {name=Cwc1

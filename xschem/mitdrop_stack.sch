@@ -33,15 +33,11 @@ C {devices/lab_pin.sym} 1280 -1200 0 0 {name=l26 sig_type=std_logic lab=clr}
 C {devices/lab_pin.sym} 1320 -1170 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 -1200 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {node clear L=0.5: all off switches leak 6 pA from the node at ff_hot and 0.22 V, against 10 nA of stack at select 1} 1400 -1240 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1300 -1000 0 0 {name=cw_top m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 -1030 0 0 {name=l29 sig_type=std_logic lab=node}
-C {devices/lab_pin.sym} 1300 -970 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {estimated wire loads; cw_leg and cw_mid also stand for 0.5 fF of n-well a unit device} 1550 -1040 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=ME0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=ME0 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -630 0 0 {name=l33 sig_type=std_logic lab=node}
-C {devices/lab_pin.sym} -20 -600 0 0 {name=l34 sig_type=std_logic lab=leg_en0}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l34 sig_type=std_logic lab=leg_off0}
 C {devices/lab_pin.sym} 20 -570 0 0 {name=l35 sig_type=std_logic lab=leg0}
-C {devices/lab_pin.sym} 20 -600 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -600 0 0 {name=l36 sig_type=std_logic lab=node}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=MU0 L=0.15 W=0.5 nf=1 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -530 0 0 {name=l37 sig_type=std_logic lab=leg0}
 C {devices/lab_pin.sym} 180 -500 0 0 {name=l38 sig_type=std_logic lab=mid0}
@@ -82,23 +78,17 @@ C {devices/lab_pin.sym} 620 -260 0 0 {name=l65 sig_type=std_logic lab=nand0}
 C {devices/lab_pin.sym} 580 -230 0 0 {name=l66 sig_type=std_logic lab=clr_b}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 800 -300 0 0 {name=cw_leg0 m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 -330 0 0 {name=l69 sig_type=std_logic lab=leg0}
-C {devices/lab_pin.sym} 800 -270 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 900 -300 0 0 {name=cw_mid0 m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 -330 0 0 {name=l71 sig_type=std_logic lab=mid0}
-C {devices/lab_pin.sym} 900 -270 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {leg of 1 unit; enable NMOS W=0.42 a unit so every leg drops alike and the gate-drive part of the drop moves the ratio 0.003% from 1.62 to 1.98 V (tt, select 4); an NMOS keeps every n-well off the node} 0 -680 0 0 0.3 0.3 {}
+T {leg of 1 unit; enable pfet W=0.5 a unit, source and n-well on node, gate at vss when on, so its drop follows the node voltage alone; an nfet switch here dropped 3.7 mV at 1.62 V against 0.9 mV at 1.98 V (ff, 70 C) and moved the ratio 0.31%} 0 -680 0 0 0.3 0.3 {}
 T {unit of 3 parallel W=0.5 L=0.15: narrow short pfet_01v8 has the lowest |Vth| and the narrowest t512 span; 120 pA at 0.18 V and 35 C (tt)} 250 -450 0 0 0.3 0.3 {}
 T {3 devices a unit so the 125 us select target needs 3 units at ff and 61 at ss, inside 1 to 128} 250 -310 0 0 0.3 0.3 {}
 T {wells on own sources; units of a leg share mid; mult only here, where no pair must match} 250 -270 0 0 0.3 0.3 {}
 T {clear = clr or not leg_en: a disabled leg stays grounded; L=0.5 as the top clear} 450 -180 0 0 0.3 0.3 {}
 T {NAND minimum size: it drives two clear gates} 600 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=ME1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -600 0 0 {name=ME1 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -630 0 0 {name=l73 sig_type=std_logic lab=node}
-C {devices/lab_pin.sym} 980 -600 0 0 {name=l74 sig_type=std_logic lab=leg_en1}
+C {devices/lab_pin.sym} 980 -600 0 0 {name=l74 sig_type=std_logic lab=leg_off1}
 C {devices/lab_pin.sym} 1020 -570 0 0 {name=l75 sig_type=std_logic lab=leg1}
-C {devices/lab_pin.sym} 1020 -600 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 -600 0 0 {name=l76 sig_type=std_logic lab=node}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=MU1 L=0.15 W=0.5 nf=1 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -530 0 0 {name=l77 sig_type=std_logic lab=leg1}
 C {devices/lab_pin.sym} 1180 -500 0 0 {name=l78 sig_type=std_logic lab=mid1}
@@ -139,18 +129,12 @@ C {devices/lab_pin.sym} 1620 -260 0 0 {name=l105 sig_type=std_logic lab=nand1}
 C {devices/lab_pin.sym} 1580 -230 0 0 {name=l106 sig_type=std_logic lab=clr_b}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l107 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -230 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1800 -300 0 0 {name=cw_leg1 m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 -330 0 0 {name=l109 sig_type=std_logic lab=leg1}
-C {devices/lab_pin.sym} 1800 -270 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1900 -300 0 0 {name=cw_mid1 m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1900 -330 0 0 {name=l111 sig_type=std_logic lab=mid1}
-C {devices/lab_pin.sym} 1900 -270 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {leg of 1 unit: mult=3 on both positions, enable W=0.42, clear sizes as leg 0} 1000 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -600 0 0 {name=ME2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {leg of 1 unit: mult=3 on both positions, enable pfet W=0.5, inverter and clear sizes as leg 0} 1000 -680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=ME2 L=0.15 W=0.5 nf=1 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -630 0 0 {name=l113 sig_type=std_logic lab=node}
-C {devices/lab_pin.sym} 1980 -600 0 0 {name=l114 sig_type=std_logic lab=leg_en2}
+C {devices/lab_pin.sym} 1980 -600 0 0 {name=l114 sig_type=std_logic lab=leg_off2}
 C {devices/lab_pin.sym} 2020 -570 0 0 {name=l115 sig_type=std_logic lab=leg2}
-C {devices/lab_pin.sym} 2020 -600 0 0 {name=l116 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 -600 0 0 {name=l116 sig_type=std_logic lab=node}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -500 0 0 {name=MU2 L=0.15 W=0.5 nf=1 mult=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -530 0 0 {name=l117 sig_type=std_logic lab=leg2}
 C {devices/lab_pin.sym} 2180 -500 0 0 {name=l118 sig_type=std_logic lab=mid2}
@@ -191,18 +175,12 @@ C {devices/lab_pin.sym} 2620 -260 0 0 {name=l145 sig_type=std_logic lab=nand2}
 C {devices/lab_pin.sym} 2580 -230 0 0 {name=l146 sig_type=std_logic lab=clr_b}
 C {devices/lab_pin.sym} 2620 -200 0 0 {name=l147 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2620 -230 0 0 {name=l148 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2800 -300 0 0 {name=cw_leg2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2800 -330 0 0 {name=l149 sig_type=std_logic lab=leg2}
-C {devices/lab_pin.sym} 2800 -270 0 0 {name=l150 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2900 -300 0 0 {name=cw_mid2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2900 -330 0 0 {name=l151 sig_type=std_logic lab=mid2}
-C {devices/lab_pin.sym} 2900 -270 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {leg of 2 units: mult=6 on both positions, enable W=0.84, clear sizes as leg 0} 2000 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 -600 0 0 {name=ME3 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {leg of 2 units: mult=6 on both positions, enable pfet W=0.5 mult=2, inverter and clear sizes as leg 0} 2000 -680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -600 0 0 {name=ME3 L=0.15 W=0.5 nf=1 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -630 0 0 {name=l153 sig_type=std_logic lab=node}
-C {devices/lab_pin.sym} 2980 -600 0 0 {name=l154 sig_type=std_logic lab=leg_en3}
+C {devices/lab_pin.sym} 2980 -600 0 0 {name=l154 sig_type=std_logic lab=leg_off3}
 C {devices/lab_pin.sym} 3020 -570 0 0 {name=l155 sig_type=std_logic lab=leg3}
-C {devices/lab_pin.sym} 3020 -600 0 0 {name=l156 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 -600 0 0 {name=l156 sig_type=std_logic lab=node}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -500 0 0 {name=MU3 L=0.15 W=0.5 nf=1 mult=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -530 0 0 {name=l157 sig_type=std_logic lab=leg3}
 C {devices/lab_pin.sym} 3180 -500 0 0 {name=l158 sig_type=std_logic lab=mid3}
@@ -243,18 +221,12 @@ C {devices/lab_pin.sym} 3620 -260 0 0 {name=l185 sig_type=std_logic lab=nand3}
 C {devices/lab_pin.sym} 3580 -230 0 0 {name=l186 sig_type=std_logic lab=clr_b}
 C {devices/lab_pin.sym} 3620 -200 0 0 {name=l187 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3620 -230 0 0 {name=l188 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3800 -300 0 0 {name=cw_leg3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3800 -330 0 0 {name=l189 sig_type=std_logic lab=leg3}
-C {devices/lab_pin.sym} 3800 -270 0 0 {name=l190 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3900 -300 0 0 {name=cw_mid3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3900 -330 0 0 {name=l191 sig_type=std_logic lab=mid3}
-C {devices/lab_pin.sym} 3900 -270 0 0 {name=l192 sig_type=std_logic lab=vss}
-T {leg of 4 units: mult=12 on both positions, enable W=1.68, clear sizes as leg 0} 3000 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=ME4 L=0.15 W=3.36 nf=1 mult=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {leg of 4 units: mult=12 on both positions, enable pfet W=0.5 mult=4, inverter and clear sizes as leg 0} 3000 -680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=ME4 L=0.15 W=0.5 nf=1 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l193 sig_type=std_logic lab=node}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l194 sig_type=std_logic lab=leg_en4}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l194 sig_type=std_logic lab=leg_off4}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l195 sig_type=std_logic lab=leg4}
-C {devices/lab_pin.sym} 20 100 0 0 {name=l196 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 100 0 0 {name=l196 sig_type=std_logic lab=node}
 C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MU4 L=0.15 W=0.5 nf=1 mult=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l197 sig_type=std_logic lab=leg4}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l198 sig_type=std_logic lab=mid4}
@@ -295,13 +267,7 @@ C {devices/lab_pin.sym} 620 440 0 0 {name=l225 sig_type=std_logic lab=nand4}
 C {devices/lab_pin.sym} 580 470 0 0 {name=l226 sig_type=std_logic lab=clr_b}
 C {devices/lab_pin.sym} 620 500 0 0 {name=l227 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 470 0 0 {name=l228 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 800 400 0 0 {name=cw_leg4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 370 0 0 {name=l229 sig_type=std_logic lab=leg4}
-C {devices/lab_pin.sym} 800 430 0 0 {name=l230 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 900 400 0 0 {name=cw_mid4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 370 0 0 {name=l231 sig_type=std_logic lab=mid4}
-C {devices/lab_pin.sym} 900 430 0 0 {name=l232 sig_type=std_logic lab=vss}
-T {leg of 8 units: mult=24 on both positions, enable W=3.36, clear sizes as leg 0} 0 20 0 0 0.3 0.3 {}
+T {leg of 8 units: mult=24 on both positions, enable pfet W=0.5 mult=8, inverter and clear sizes as leg 0} 0 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=ME5 L=0.15 W=6.72 nf=1 mult=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 70 0 0 {name=l233 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l234 sig_type=std_logic lab=leg_en5}
@@ -347,13 +313,7 @@ C {devices/lab_pin.sym} 1620 440 0 0 {name=l265 sig_type=std_logic lab=nand5}
 C {devices/lab_pin.sym} 1580 470 0 0 {name=l266 sig_type=std_logic lab=clr_b}
 C {devices/lab_pin.sym} 1620 500 0 0 {name=l267 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 470 0 0 {name=l268 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1800 400 0 0 {name=cw_leg5 m=1 value=9f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 370 0 0 {name=l269 sig_type=std_logic lab=leg5}
-C {devices/lab_pin.sym} 1800 430 0 0 {name=l270 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1900 400 0 0 {name=cw_mid5 m=1 value=9f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1900 370 0 0 {name=l271 sig_type=std_logic lab=mid5}
-C {devices/lab_pin.sym} 1900 430 0 0 {name=l272 sig_type=std_logic lab=vss}
-T {leg of 16 units: mult=48 on both positions, enable W=6.72, clear sizes as leg 0} 1000 20 0 0 0.3 0.3 {}
+T {leg of 16 units: mult=48 on both positions, enable nfet W=6.72, clear sizes as leg 0; legs 5 to 7 keep an nfet because they are off at the tt and ff selects, where an off pfet gate at vdd over a well on node moved the ratio 0.13% (tt, 27 C, select 4)} 1000 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=ME6 L=0.15 W=13.44 nf=1 mult=1 ad=3.8976 as=3.8976 pd=27.46 ps=27.46 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 70 0 0 {name=l273 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} 1980 100 0 0 {name=l274 sig_type=std_logic lab=leg_en6}
@@ -399,13 +359,7 @@ C {devices/lab_pin.sym} 2620 440 0 0 {name=l305 sig_type=std_logic lab=nand6}
 C {devices/lab_pin.sym} 2580 470 0 0 {name=l306 sig_type=std_logic lab=clr_b}
 C {devices/lab_pin.sym} 2620 500 0 0 {name=l307 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2620 470 0 0 {name=l308 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2800 400 0 0 {name=cw_leg6 m=1 value=17f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2800 370 0 0 {name=l309 sig_type=std_logic lab=leg6}
-C {devices/lab_pin.sym} 2800 430 0 0 {name=l310 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2900 400 0 0 {name=cw_mid6 m=1 value=17f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2900 370 0 0 {name=l311 sig_type=std_logic lab=mid6}
-C {devices/lab_pin.sym} 2900 430 0 0 {name=l312 sig_type=std_logic lab=vss}
-T {leg of 32 units: mult=96 on both positions, enable W=13.44, clear sizes as leg 0} 2000 20 0 0 0.3 0.3 {}
+T {leg of 32 units: mult=96 on both positions, enable nfet W=13.44, clear sizes as leg 0} 2000 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 100 0 0 {name=ME7 L=0.15 W=26.88 nf=1 mult=1 ad=7.7952 as=7.7952 pd=54.34 ps=54.34 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 70 0 0 {name=l313 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} 2980 100 0 0 {name=l314 sig_type=std_logic lab=leg_en7}
@@ -451,10 +405,55 @@ C {devices/lab_pin.sym} 3620 440 0 0 {name=l345 sig_type=std_logic lab=nand7}
 C {devices/lab_pin.sym} 3580 470 0 0 {name=l346 sig_type=std_logic lab=clr_b}
 C {devices/lab_pin.sym} 3620 500 0 0 {name=l347 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3620 470 0 0 {name=l348 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3800 400 0 0 {name=cw_leg7 m=1 value=33f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3800 370 0 0 {name=l349 sig_type=std_logic lab=leg7}
-C {devices/lab_pin.sym} 3800 430 0 0 {name=l350 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3900 400 0 0 {name=cw_mid7 m=1 value=33f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3900 370 0 0 {name=l351 sig_type=std_logic lab=mid7}
-C {devices/lab_pin.sym} 3900 430 0 0 {name=l352 sig_type=std_logic lab=vss}
-T {leg of 64 units: mult=192 on both positions, enable W=26.88, clear sizes as leg 0} 3000 20 0 0 0.3 0.3 {}
+T {leg of 64 units: mult=192 on both positions, enable nfet W=26.88, clear sizes as leg 0} 3000 20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -620 0 0 {name=MIP0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 -650 0 0 {name=l400 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 480 -620 0 0 {name=l401 sig_type=std_logic lab=leg_en0}
+C {devices/lab_pin.sym} 520 -590 0 0 {name=l402 sig_type=std_logic lab=leg_off0}
+C {devices/lab_pin.sym} 520 -620 0 0 {name=l403 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 750 -620 0 0 {name=MIN0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 770 -650 0 0 {name=l404 sig_type=std_logic lab=leg_off0}
+C {devices/lab_pin.sym} 730 -620 0 0 {name=l405 sig_type=std_logic lab=leg_en0}
+C {devices/lab_pin.sym} 770 -590 0 0 {name=l406 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 770 -620 0 0 {name=l407 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -620 0 0 {name=MIP1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -650 0 0 {name=l408 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 -620 0 0 {name=l409 sig_type=std_logic lab=leg_en1}
+C {devices/lab_pin.sym} 1520 -590 0 0 {name=l410 sig_type=std_logic lab=leg_off1}
+C {devices/lab_pin.sym} 1520 -620 0 0 {name=l411 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1750 -620 0 0 {name=MIN1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1770 -650 0 0 {name=l412 sig_type=std_logic lab=leg_off1}
+C {devices/lab_pin.sym} 1730 -620 0 0 {name=l413 sig_type=std_logic lab=leg_en1}
+C {devices/lab_pin.sym} 1770 -590 0 0 {name=l414 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1770 -620 0 0 {name=l415 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -620 0 0 {name=MIP2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -650 0 0 {name=l416 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2480 -620 0 0 {name=l417 sig_type=std_logic lab=leg_en2}
+C {devices/lab_pin.sym} 2520 -590 0 0 {name=l418 sig_type=std_logic lab=leg_off2}
+C {devices/lab_pin.sym} 2520 -620 0 0 {name=l419 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2750 -620 0 0 {name=MIN2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2770 -650 0 0 {name=l420 sig_type=std_logic lab=leg_off2}
+C {devices/lab_pin.sym} 2730 -620 0 0 {name=l421 sig_type=std_logic lab=leg_en2}
+C {devices/lab_pin.sym} 2770 -590 0 0 {name=l422 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2770 -620 0 0 {name=l423 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -620 0 0 {name=MIP3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 -650 0 0 {name=l424 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3480 -620 0 0 {name=l425 sig_type=std_logic lab=leg_en3}
+C {devices/lab_pin.sym} 3520 -590 0 0 {name=l426 sig_type=std_logic lab=leg_off3}
+C {devices/lab_pin.sym} 3520 -620 0 0 {name=l427 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3750 -620 0 0 {name=MIN3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3770 -650 0 0 {name=l428 sig_type=std_logic lab=leg_off3}
+C {devices/lab_pin.sym} 3730 -620 0 0 {name=l429 sig_type=std_logic lab=leg_en3}
+C {devices/lab_pin.sym} 3770 -590 0 0 {name=l430 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3770 -620 0 0 {name=l431 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 500 80 0 0 {name=MIP4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 50 0 0 {name=l432 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 480 80 0 0 {name=l433 sig_type=std_logic lab=leg_en4}
+C {devices/lab_pin.sym} 520 110 0 0 {name=l434 sig_type=std_logic lab=leg_off4}
+C {devices/lab_pin.sym} 520 80 0 0 {name=l435 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 750 80 0 0 {name=MIN4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 770 50 0 0 {name=l436 sig_type=std_logic lab=leg_off4}
+C {devices/lab_pin.sym} 730 80 0 0 {name=l437 sig_type=std_logic lab=leg_en4}
+C {devices/lab_pin.sym} 770 110 0 0 {name=l438 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 770 80 0 0 {name=l439 sig_type=std_logic lab=vss}
+T {inverter minimum size: it drives only the switch gate, which stays put through a conversion} 500 -720 0 0 0.3 0.3 {}

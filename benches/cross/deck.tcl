@@ -37,57 +37,56 @@ proc cross::sequence {code} {
     set clr [list {0 1} [list [expr {176 * $clock}] 0]]
     set conn [list {0 0} [list [expr {177 * $clock}] 1]]
 
-    # the plate of the stack-alone bench is charged from the first clock until the last share
-    set charge [list {0 0} [list $clock 1] [list [expr {175 * $clock}] 0]]
+    # the stack-alone node is released by clr early and held at its start until conn would rise
+    set plate_clr [list {0 1} [list [expr {16 * $clock}] 0]]
+    set charge [list {0 0} [list [expr {16 * $clock}] 1] [list [expr {177 * $clock}] 0]]
     return [dict create rst $rst set $set_line bit $bit share $share swap {{0 0}} clr $clr conn $conn \
-        charge $charge conn_time [expr {177 * $clock}]]
+        plate_clr $plate_clr charge $charge conn_time [expr {177 * $clock}]]
 }
 
-# one discharge deck; start is dac (the DAC sets the node) or plate (a kit MIM charged through a switch)
-proc cross::deck {title header netlist code select stop data {moved {}} {start dac} {includes {}}
-        {vectors {v(node) v(vth) v(conn)}}} {
+# one discharge deck; start is dac (the DAC sets the node through its conn switch, the detector,
+# bias and divider load it) or plate (the stack alone on kit MIM units, precharged through a kit
+# nfet, with a kit pfet of the detector pair's size as its load)
+proc cross::deck {title header netlist code select stop data {moved {}} {start dac}
+        {vectors {}}} {
     if {$start ni {dac plate}} {
         error "unknown start: $start"
+    }
+    if {$vectors eq {}} {
+        set vectors [expr {$start eq "dac" ? {v(node) v(vth) v(conn)} : {v(node) v(charge)}}]
     }
     set sequence [cross::sequence $code]
     set lines [list $title ".include \"$header\""]
     foreach line $moved {
         lappend lines $line
     }
-    lappend lines ".option gmin=1e-15 reltol=1e-5" ".include \"$netlist\""
-    foreach path $includes {
-        lappend lines ".include \"$path\""
-    }
-    lappend lines "" "vsup vdd 0 {vdd}" \
-        "xstack vdd 0 node clr [join [lmap i {0 1 2 3 4 5 6 7} {string cat leg_en $i}]] mitdrop_stack" \
-        "xdivider vdd 0 vth mitdrop_divider" "xbias vdd 0 pbias mitdrop_bias" \
-        "xdetector vdd 0 node vth pbias det mitdrop_detector" \
-        "xloadp detb det vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26" \
-        "xloadn detb det 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42" ""
+    lappend lines ".option gmin=1e-15 reltol=1e-5" ".include \"$netlist\"" "" "vsup vdd 0 {vdd}" \
+        "xstack vdd 0 node clr [join [lmap i {0 1 2 3 4 5 6 7} {string cat leg_en $i}]] mitdrop_stack"
 
-    set drivers {clr conn}
     if {$start eq "dac"} {
-        lappend lines "xdac vdd 0 rst set bit share swap conn node mitdrop_dac" ""
-        lappend drivers rst set bit share swap
+        lappend lines "xdac vdd 0 rst set bit share swap conn node mitdrop_dac" \
+            "xdivider vdd 0 vth mitdrop_divider" "xbias vdd 0 pbias mitdrop_bias" \
+            "xdetector vdd 0 node vth pbias det mitdrop_detector" \
+            "xloadp detb det vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26" \
+            "xloadn detb det 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42" ""
+        set drivers {clr conn rst set bit share swap}
     } else {
-        # four kit MIM units of about 0.5 pF, charged while clr holds the node, then joined to it
+        # four kit MIM units of about 0.5 pF; the load pfet is in inversion, the heaviest the pair can be
         foreach part {a b c d} {
-            lappend lines "xplate$part plate 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1"
+            lappend lines "xplate$part node 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1"
         }
-        lappend lines "vstart start 0 {$code/1024*vdd}" \
-            [cross::gate charge start plate] [cross::gate conn plate node] ""
-        lappend drivers charge
+        lappend lines \
+            "xload vdd node vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58" \
+            "vstart start 0 {$code/1024*vdd}" \
+            "xcharge node charge start 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58" ""
+        set drivers {clr charge}
     }
 
     # drivers with ns edges through 1 kOhm
     foreach name $drivers {
-        lappend lines "v$name ${name}_source 0 [cross::pwl [dict get $sequence $name]]" \
+        set steps [dict get $sequence [expr {$name eq "clr" && $start eq "plate" ? "plate_clr" : $name}]]
+        lappend lines "v$name ${name}_source 0 [cross::pwl $steps]" \
             "r$name ${name}_source $name 1k"
-        if {$name in {charge conn} && $start eq "plate"} {
-            lappend lines "v${name}_bar ${name}_bar_source 0 [cross::pwl [lmap step [dict get $sequence $name] \
-                {list [lindex $step 0] [expr {1 - [lindex $step 1]}]}]]" \
-                "r${name}_bar ${name}_bar_source ${name}_bar 1k"
-        }
     }
     for {set i 0} {$i < 8} {incr i} {
         set level [expr {$i <= $select ? 1 : 0}]
@@ -102,12 +101,4 @@ proc cross::deck {title header netlist code select stop data {moved {}} {start d
         "set wr_singlescale" "set wr_vecnames" \
         "wrdata $data $vectors" "quit" ".endc" ".end"
     return [join $lines "\n"]
-}
-
-# transmission gate between two nets, on while name is high
-proc cross::gate {name from to} {
-    return [join [list \
-        "x${name}n $from $name $to 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26" \
-        "x${name}p $from ${name}_bar $to vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94"] \
-        "\n"]
 }

@@ -17,7 +17,7 @@ proc shared_level {times signal at early late} {
     return [expr {$first - ($second - $first) * $early / ($late - $early)}]
 }
 
-foreach name {mitdrop_stack mitdrop_dac mitdrop_divider} {
+foreach name {mitdrop_stack mitdrop_dac mitdrop_divider mitdrop_bias mitdrop_detector} {
     if {![file exists build/xschem/$name.spice]} {
         error "build/xschem/$name.spice is missing, run make netlist"
     }
@@ -25,14 +25,14 @@ foreach name {mitdrop_stack mitdrop_dac mitdrop_divider} {
 file mkdir $folder
 set netlist [file join $folder cells.spice]
 set chan [open $netlist w]
-foreach name {mitdrop_stack mitdrop_dac mitdrop_divider} {
+foreach name {mitdrop_stack mitdrop_dac mitdrop_divider mitdrop_bias mitdrop_detector} {
     set source [open build/xschem/$name.spice r]
     puts $chan [read $source]
     close $source
 }
 close $chan
 
-puts [format "%6s %6s %8s %6s %12s %12s %8s" process temp_C vdd_V select vdis_V top_V gain]
+puts [format "%6s %6s %8s %6s %12s %12s %8s" process temp_C vdd_V select plate_V node_V gain]
 foreach corner $corners {
     lassign $corner process temperature supply
     set header [file join $folder header_$process.spice]
@@ -46,7 +46,7 @@ foreach corner $corners {
         file delete -force $data
         set chan [open $deck w]
         puts $chan [cross::deck "gain $name" $header $netlist $code $select $stop $data {} dac \
-            {v(top) v(vth) v(conn) v(vdis)}]
+            {v(node) v(vth) v(conn) v(xdac.c2)}]
         close $chan
         if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2" -o "$3"} ngspice $folder $deck \
                 [file join $folder $name.log]} message]} {
@@ -55,8 +55,8 @@ foreach corner $corners {
         set table [cross::read_table $data]
         set times [dict get $table time]
         set conn [cross::first_crossing $times [dict get $table v(conn)] [expr {$supply / 2.0}] rise]
-        set before [cross::value_at $times [dict get $table v(vdis)] [expr {$conn - 2e-9}]]
-        set after [shared_level $times [dict get $table v(top)] $conn 40e-9 80e-9]
+        set before [cross::value_at $times [dict get $table v(xdac.c2)] [expr {$conn - 10e-9}]]
+        set after [shared_level $times [dict get $table v(node)] $conn 40e-9 80e-9]
         puts [format "%6s %6d %8.2f %6d %12.4f %12.4f %8.4f" $process $temperature $supply $select \
             $before $after [expr {$after / $before}]]
     }

@@ -18,7 +18,7 @@ set divider [expr {[llength $argv] > 1 ? [lindex $argv 1] : 0.1}]
 set gain 0.97
 set capacitance 2e-12
 set lowest_start 0.30
-set target 125e-6
+set target [expr {[llength $argv] > 2 ? [lindex $argv 2] : 125e-6}]
 set boltzmann 8.617333e-5
 
 if {![file exists $library]} {
@@ -147,3 +147,7 @@ foreach corner $corners {
     puts $row
 }
 puts "width is the number of units that would put t512 on the target; t512 in us; the window 25 us to 4 ms is 160x"
+
+puts ""
+puts [format "Code-512 span of the chosen unit at K = %s, 0 C and 1.62 V over 70 C and 1.98 V: %s" $divider \
+    [join [lmap corner $corners {format "%s %.1fx" $corner [span $corner 0]}] ", "]]
