@@ -28,11 +28,13 @@ set reltol [setting NODE_RELTOL 1e-5]
 set max_step [setting NODE_STEP 100e-9]
 set options [setting NODE_OPTIONS abstol=1e-15]
 
+# the logic enables the legs 16 clocks after conn; NODE_LEGS_DELAY moves that edge for a study
 # studies only: loads taken off the node (no_detector; fixed_legs for leg enables at 1.8 V at
 # every supply; fixed_dac for the DAC and its controls on 1.8 V with the mid codes at every
 # supply; fixed_vth for the detector's reference from a divider on 1.8 V) and the DAC roles run
 set loads [setting NODE_LOADS all]
 set roles [setting NODE_ROLES {0 1}]
+set legs_delay [setting NODE_LEGS_DELAY 16]
 if {$loads ni {all no_detector fixed_legs fixed_dac fixed_vth}} {
     error "NODE_LOADS must be all, no_detector, fixed_legs, fixed_dac or fixed_vth, not '$loads'"
 }
@@ -119,6 +121,9 @@ proc circuit {name supply vdd code swap select} {
     lappend lines "vswap_$name swap_source_$name 0 [expr {$swap * $dac_level}]" "rswap_$name swap_source_$name swap_$name 1k"
     for {set i 0} {$i < 8} {incr i} {
         set level [expr {$i > $select ? 0 : $loads eq "fixed_legs" ? 1.8 : $vdd}]
+        if {$::legs_delay > 0 && $level > 0 && $name ne "probe"} {
+            set level [pwl [list {0 0} [list [expr {[conn_time] + $::legs_delay * $::node::clock}] 1]] $level]
+        }
         lappend lines "vleg${i}_$name leg${i}_source_$name 0 $level" "rleg${i}_$name leg${i}_source_$name leg${i}_$name 1k"
     }
     return [join $lines "\n"]
@@ -181,68 +186,72 @@ if {$fixed ne "none"} {
 }
 puts stderr "select $select, [format %.1f [expr {$expected * 1e6}]] us expected at r = $r_mid"
 
-# every supply and role at r, 3r/4 and r/2, and the mid supply at a larger r for S
+# one deck a supply, every role at r, 3r/4 and r/2, the mid supply also at a larger r for S;
+# the circuits carry the same names in every deck, so a mismatch seed draws the same die at each supply
+set detector [expr {$loads ne "no_detector"}]
+set stop [expr {[conn_time] + max(40e-6, 1.6 * $expected)}]
+set scaled [expr {$r_mid + 8}]
 set names {}
-set body {}
 foreach {supply vdd} $supplies {
     set r [dict get $r_of [expr {$loads eq "fixed_dac" ? "mid" : $supply}]]
+    set jobs {}
 
     # the mid supply serves S alone, so it runs in role 0 only
     foreach swap [expr {$supply eq "mid" ? 0 : $roles}] {
         set index 0
         foreach code [node::codes $r] {
             incr index
-            set name ${supply}_s${swap}_$index
-            lappend names $name
-            dict set meta $name [list $supply $vdd $code $swap]
-            append body [circuit $name $supply $vdd $code $swap $select] "\n"
+            lappend jobs ${supply}_s${swap}_$index s${swap}_$index $code $swap
         }
     }
-}
-set scaled [expr {$r_mid + 8}]
-set index 0
-foreach code [node::codes $scaled] {
-    incr index
-    set name scaled_s0_$index
-    lappend names $name
-    dict set meta $name [list mid $vdd_mid $code 0]
-    append body [circuit $name mid $vdd_mid $code 0 $select] "\n"
-}
-
-set vectors {}
-foreach name $names {
-    lappend vectors v(node_$name) v(vth_$name) v(xdac_$name.c1) v(xdac_$name.c2)
-    if {$loads ne "no_detector"} {
-        lappend vectors v(det_$name)
+    if {$supply eq "mid"} {
+        set index 0
+        foreach code [node::codes $scaled] {
+            incr index
+            lappend jobs scaled_s0_$index x0_$index $code 0
+        }
     }
-}
-set detector [expr {$loads ne "no_detector"}]
-if {$detector} {
-    lappend vectors v(xdet_low_s0_1.tail) v(low)
-}
-set stop [expr {[conn_time] + max(40e-6, 1.6 * $expected)}]
-set table [run_deck node $supplies $body $stop $max_step $vectors]
-set times [dict get $table time]
 
-# starts after conn, crossings and detector delay
-set start_time [expr {[conn_time] + 5e-9}]
-foreach name $names {
-    lassign [dict get $meta $name] supply vdd code swap
-    set node_wave [dict get $table v(node_$name)]
-    set vth_wave [dict get $table v(vth_$name)]
-    set start [node::peak $times $node_wave $start_time [expr {$start_time + 300e-9}]]
-    set cross [node::falling_crossing $times $node_wave $vth_wave $start_time]
-    dict set result $name cross_abs $cross
-    set plate [cross::value_at $times [dict get $table v(xdac_$name.c[expr {$swap ? 1 : 2}])] [expr {[conn_time] - 10e-9}]]
-    dict set result $name plate $plate
-    dict set result $name threshold [cross::value_at $times $vth_wave [dict get $result $name cross_abs]]
-    dict set result $name start $start
-    dict set result $name cross [expr {$cross - [conn_time]}]
-    if {$detector} {
-        set det_wave [dict get $table v(det_$name)]
-        set half [lmap value $det_wave {expr {$vdd / 2.0}}]
-        set fall [node::falling_crossing $times $det_wave $half [expr {$start_time + 1e-6}]]
-        dict set result $name delay [expr {$fall - $cross}]
+    set body {}
+    set vectors {}
+    foreach {name local code swap} $jobs {
+        lappend names $name
+        dict set meta $name [list $supply $vdd $code $swap]
+        append body [circuit $local $supply $vdd $code $swap $select] "\n"
+        lappend vectors v(node_$local) v(vth_$local) v(xdac_$local.c1) v(xdac_$local.c2)
+        if {$detector} {
+            lappend vectors v(det_$local)
+        }
+    }
+    if {$detector && $supply eq "low"} {
+        lappend vectors v(xdet_s0_1.tail)
+    }
+    set table [run_deck node_$supply $supplies $body $stop $max_step $vectors]
+    set times [dict get $table time]
+
+    # starts after conn, crossings and detector delay
+    set start_time [expr {[conn_time] + 5e-9}]
+    foreach {name local code swap} $jobs {
+        set node_wave [dict get $table v(node_$local)]
+        set vth_wave [dict get $table v(vth_$local)]
+        set cross [node::falling_crossing $times $node_wave $vth_wave $start_time]
+        set plate [dict get $table v(xdac_$local.c[expr {$swap ? 1 : 2}])]
+        dict set result $name plate [cross::value_at $times $plate [expr {[conn_time] - 10e-9}]]
+        dict set result $name start [node::peak $times $node_wave $start_time [expr {$start_time + 300e-9}]]
+        dict set result $name threshold [cross::value_at $times $vth_wave $cross]
+        dict set result $name cross [expr {$cross - [conn_time]}]
+        if {$detector} {
+            set det_wave [dict get $table v(det_$local)]
+            set half [lmap value $det_wave {expr {$vdd / 2.0}}]
+            set fall [node::falling_crossing $times $det_wave $half [expr {$start_time + 1e-6}]]
+            dict set result $name delay [expr {$fall - $cross}]
+        }
+    }
+
+    # tail headroom with the node at its highest start at the low supply
+    if {$detector && $supply eq "low"} {
+        set headroom [cross::value_at $times [lmap tail [dict get $table v(xdet_s0_1.tail)] {expr {$vdd - $tail}}] \
+            [expr {[conn_time] + 1e-6}]]
     }
 }
 
@@ -270,12 +279,6 @@ foreach swap $roles {
 set mean_low [expr {[tcl::mathop::+ {*}[lmap swap $roles {dict get $ratios low $swap}]] / [llength $roles]}]
 set mean_high [expr {[tcl::mathop::+ {*}[lmap swap $roles {dict get $ratios high $swap}]] / [llength $roles]}]
 
-# tail headroom with the node at its highest start at the low supply
-if {$detector} {
-    set headroom_time [expr {[conn_time] + 1e-6}]
-    set headroom [cross::value_at $times [lmap vdd [dict get $table v(low)] tail [dict get $table v(xdet_low_s0_1.tail)] {
-        expr {$vdd - $tail}}] $headroom_time]
-}
 
 puts "select = $select"
 foreach name $names {

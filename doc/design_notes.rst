@@ -21,8 +21,17 @@ Coarse steps broke monotonicity at 70 C
 Short end of cross_512 missed (attempt 1 of 3)
    With the unit chosen for the smallest span (W = 0.5 um, L = 0.15 um, the narrowest geometry that carries a usable current), K = 1/10 and the select rule at 1.8 V and 35 C (t512 nearest 125 us, which keeps the widest cold ratio of 19.6x below 3.5 ms), the crossing at code 512 and 70 C, 1.98 V was 13.5 us at tt and 14.1 us at ss_cold against 25 us, and 29.1 us at ff_hot (signoff run of 2026-12-21). ``make unit`` gives a span of 119x at tt, 204x at ss and 65x at ff from 0 C, 1.62 V to 70 C, 1.98 V, where the window is 160x and a 2x select step leaves about 80x for a guaranteed landing. The span at ss exceeds the window outright, so no target meets both ends there. The row stays pending. Vs at the top start is 115 to 147 mV at tt (against 60 to 85 mV in the plan), so the stack is near moderate inversion at the highest codes, which the model will have to take from the simulated curve.
 
+Short end of cross_512 missed (attempts 2 and 3 of 3)
+   With gmin at 1e-15 S, ``make unit`` now gives spans of 122x (tt), 241x (ss) and 65x (ff), and the cross bench with the real detector, bias and divider gives t512 at 70 C and 1.98 V of 15.7 us (tt, select 4), 15.05 us (ss_cold, select 6) and 17.5 us (ff_hot, select 2), with the long end at 1851, 3584 and 1118 us. Attempt 2 raised the select target from 125 us to 250 us: tt met the row (select 3, 31.5 to 3716 us) but ss_cold missed at the cold end (select 5, 30.1 to 7134 us). Attempt 3 raised K to 2/10: tt gave 24.3 to 1824 us (select 1) and ss_cold 20.5 to 2844 us (select 3), both short; the ss span of 139x leaves a band of only 1.15x for the crossing at 35 C, which a select in steps of 2x cannot hit. K stays 1/10 and the row stays pending with its best figure of 15.05 us at ss_cold (runs in the cross bench at tt and ss_cold, schematic).
+
 Multi-finger PMOS stopped the simulator
    pfet_01v8 with W = 4 um and nf = 4 or nf = 8 stops ngspice with the BSIM4 fatal error "Vsat at current temperature is not positive". Ratioed devices are repeated single-finger instances (detector and bias), and the stack legs use the kit device's mult.
+
+Leg switches moved the ratio with the supply
+   The node alone (``make legs``, starts of 0.75, 0.56 and 0.38 V at 1.62 and 1.98 V) showed that the first cut's NMOS leg switch, gate on vdd, has a drop at the top start of 2.5 to 3.7 mV at 1.62 V against 0.4 to 0.9 mV at 1.98 V when hot, which moved the ratio by -0.120% at tt and 70 C and -0.314% at ff and 70 C. A PMOS switch on every leg, gate driven to vss and n-well on node, has a drop that does not depend on VDD (1.7347 and 1.7350 mV), but an off PMOS with its gate on vdd over a well on node moved the ratio by 0.127% at tt, 0.20% at select 1 and 0.163% at ss and 0 C. An lvt NMOS switch cut the hot error to -0.055% but its 127 off units leaked 2.3 nA at ff and 70 C, and a PMOS well switched to vdd when off let vdd leak into the node (-1.8% at tt, select 1). Legs 0 to 4 now have the PMOS switch and legs 5 to 7 keep the NMOS switch, so an enabled leg at the selects that the rule picks is a PMOS one when cold and an off leg is an NMOS one when hot. The ratio change is 0.0000% at tt, 0.0036% at tt and 70 C, -0.0068% at ff and 70 C and 0.0151% at ss and 0 C (``make legs``), and 0.0175%, -0.0068% and -0.0081% at the crossings (``make stack-crossings``).
+
+The cross bench lost its CPU figure and its stack-alone flag
+   The cross bench summed its CPU time with expr on a string of the form user+sys, which stopped the run, and its flag for the stack alone did not match the one its configuration passes. Both were fixed before the cross bench was run on the real detector, bias and divider.
 
 DAC
 ---
@@ -143,7 +152,22 @@ The default tolerances spoiled the ratio
    At the default reltol the ratio moved by up to 11% between supplies and did not even keep its sign. The default abstol (1 pA) is coarse against a stack current of picoamperes near the threshold, and setting it to 1e-15 A made reltol 1e-4 agree with the tightest run within 0.013%. The node bench runs at reltol 1e-5, abstol 1e-15 A and steps of at most 100 ns, which agrees with the run at reltol 1e-6 and 15 ns steps within 0.003%.
 
 Every load on the node moved the ratio with the supply
-   With the first-cut DAC (a transmission-gate conn switch with its NMOS gate on vdd) the node bench at tt gave a ratio change of 1.30% between 1.62 and 1.98 V (5.87 %/V through S = 0.61). The starts after conn differed by up to 1.3 mV between supplies at matched codes. With the DAC's switches resized (conn switch of W = 16 um, L = 0.25 um, plate switches of L = 0.25 and 1 um) the plates matched between supplies within 0.02% in their differences, and the change fell to 0.147% (0.61 %/V). Taking the loads off one at a time at the same settings gave 0.147% with every load, 0.144% with the leg enables on a fixed 1.8 V, 0.083% with the DAC and its controls on a fixed 1.8 V, 0.113% with the detector's reference from a divider on 1.8 V, and 0.015% (0.06 %/V) without the detector. The detector is therefore the largest remaining share. Its pair is not a plain capacitive load: above the threshold the open-loop five-transistor pair steers its whole tail through the node-side device, so the tail follows the node, and at conn the tail lags the node for about a microsecond while its source charges it. The node then droops by up to 25 mV and recovers, and near the lowest start a few millivolts stay for tens of microseconds. The pair was resized as a trial: lvt W = 8 um, L = 4 um gave 0.70 %/V and W = 4 um, L = 4 um with a load of W = 2 um, L = 12 um gave 0.93 %/V, both worse than W = 16 um, L = 4 um.
+   With the first-cut DAC (a transmission-gate conn switch with its NMOS gate on vdd) the node bench at tt gave a ratio change of 1.30% between 1.62 and 1.98 V (5.87 %/V through S = 0.61). The starts after conn differed by up to 1.3 mV between supplies at matched codes. With the DAC's switches resized (conn switch of W = 16 um, L = 0.25 um, plate switches of L = 0.25 and 1 um) the plates matched between supplies within 0.02% in their differences, and the change fell to 0.147% (0.61 %/V). Taking the loads off one at a time at the same settings gave 0.147% with every load, 0.144% with the leg enables on a fixed 1.8 V, 0.083% with the DAC and its controls on a fixed 1.8 V, 0.113% with the detector's reference from a divider on 1.8 V, and 0.015% (0.06 %/V) without the detector. The detector is therefore the largest remaining share. Its pair is not a plain capacitive load: above the threshold the open-loop five-transistor pair steers its whole tail through the node-side device, so the tail follows the node, and at conn the tail lags the node for about a microsecond while its source charges it. The node then droops by up to 25 mV and recovers, and near the lowest start a few millivolts stay for tens of microseconds. The pair was resized as a trial at the same settings: lvt W = 8 um, L = 4 um gave 0.70 %/V, W = 4 um, L = 4 um with a load of W = 2 um, L = 12 um 0.93 %/V, W = 32 um, L = 4 um 0.97 %/V, and a tail of twice the current 0.91 %/V, all worse than W = 16 um, L = 4 um with its 1 uA tail. The detector stays as it is, and node_supply stays pending.
+
+Layout
+------
+
+Coupling between the top plates set the DNL
+   A share PMOS of W = 10 um with interleaved fingers put 2.06 fF between C1 and C2, and the dac bench on the extraction gave 1.02 LSB at tt against 0.03 LSB on the schematic. The DNL at a major carry grows by about 1014 Cx/C, and the role swap does not cancel it. Contacts over 20% of the switch width brought the coupling to 0.79 fF.
+
+Top plates coupled across the middle channel
+   The first routing of the two top plates faced each plate's track to the other plate's inner units and gave 8.2 fF between them. vss guards, a shield and routing with no crossings removed it.
+
+Top plates differed by 4.3 fF
+   The bottom-plate sheet ended 0.4 um past one edge track, the two halves of the switch row were not mirror images, and the C1 and C2 tracks sat at different distances from the devices. With these fixed the extracted wiring is 190.03 fF on C1 and 190.26 fF on C2 (``make layout-plates``).
+
+Top plates came out unconnected
+   via3 and via4 drawn at their cut size gave no cut in Magic's GDS, which needs at least 0.32 and 1.18 um. They are drawn at those sizes now.
 
 Logic and co-simulation
 -----------------------

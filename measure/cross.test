@@ -207,10 +207,19 @@ test deck-2 {the dac deck loads the node with the detector, bias and divider} -b
         [regexp -line {^xdac vdd 0 rst set bit share swap conn node mitdrop_dac$} $deck]
 } -result {1 1 1 1}
 
-test deck-3 {legs up to the select are enabled} -body {
+test deck-3 {legs up to the select rise 16 clocks after conn, the others stay off} -body {
     set deck [cross::deck "cross test" header.spice cells.spice 512 2 1e-3 data.txt]
-    lmap i {0 1 2 3 7} {regexp -line "^vleg_en$i leg_en${i}_source 0 \\{1\\*vdd\\}" $deck}
+    set rising {pwl(0 {0*vdd} 1.206250e-05 {0*vdd} 1.206350e-05 {1*vdd})}
+    lmap i {0 1 2 3 7} {
+        expr {[string first "vleg_en$i leg_en${i}_source 0 $rising" $deck] >= 0 ? 1 :
+            [regexp -line "^vleg_en$i leg_en${i}_source 0 0$" $deck] ? 0 : "?"}
+    }
 } -result {1 1 1 0 0}
+
+test deck-3b {the stack alone runs its legs from the start} -body {
+    set deck [cross::deck "cross test" header.spice cells.spice 512 2 1e-3 data.txt {} plate]
+    lmap i {0 2 3} {regexp -line "^vleg_en$i leg_en${i}_source 0 \\{vdd\\}" $deck}
+} -result {1 1 0}
 
 test deck-4 {an unknown start fails} -body {
     cross::deck "cross test" header.spice cells.spice 512 4 1e-3 data.txt {} ideal

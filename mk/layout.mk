@@ -24,4 +24,4 @@ doc/%_layout.png: build/layout/%.gds layout/render.py
 # extracted top-plate wiring of the DAC, which must match within 1 fF
 layout-plates: build/layout/mitdrop_dac.gds
 	signoff extract signoff/mitdrop_dac.toml mitdrop_dac
-	tclsh layout/plates.tcl build/extracted/mitdrop_dac.spice
+	tclsh measure/plates.tcl build/extracted/mitdrop_dac.spice

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 module mitdrop_sequencer #(
-    parameter int T_ARM = 64
+    parameter int T_ARM = 64,
+    parameter int RUN_DELAY = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -17,6 +18,7 @@ module mitdrop_sequencer #(
     output logic        swap,
     output logic        clr,
     output logic        conn,
+    output logic        run,
     output logic [3:0]  phase,
     output logic [15:0] count,
     output logic        busy,
@@ -108,6 +110,7 @@ module mitdrop_sequencer #(
             share   <= 1'b0;
             dac_bit <= 1'b0;
             conn    <= 1'b0;
+            run     <= 1'b0;
         end else begin
             state <= next_state;
             tick  <= next_tick;
@@ -123,6 +126,8 @@ module mitdrop_sequencer #(
             set     <= next_state == CONVERT && next_tick[3:0] < 4'd7;
             share   <= next_state == CONVERT && next_tick[3:0] >= 4'd8 && next_tick[3:0] < 4'd15;
             conn    <= next_state == DISCHARGE;
+            // the legs wait until the detector has followed the node's step at conn
+            run     <= state == DISCHARGE && next_state == DISCHARGE && count >= 16'(RUN_DELAY - 1);
             if (next_state == GAP)
                 dac_bit <= code_q[0];
             else if (next_state == CONVERT && next_tick[3:0] == 4'd15)

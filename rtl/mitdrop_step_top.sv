@@ -29,8 +29,10 @@ module mitdrop_step_top #(
     output logic        no_crossing
 );
 
+    logic run;
+
     mitdrop_step #(.T_ARM(T_ARM)) step (.*);
 
-    mitdrop_select select (.sel, .leg_en);
+    mitdrop_select select (.sel, .run, .leg_en);
 
 endmodule

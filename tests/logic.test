@@ -108,6 +108,10 @@ set slips {
         {overflow <= 1'b1;} {overflow <= 1'b0;}}
     select_off_by_one {mitdrop_select.sv
         {3'(k) <= sel} {3'(k) < sel}}
+    legs_run_at_conn {mitdrop_sequencer.sv
+        {count >= 16'(RUN_DELAY - 1)} {count >= 16'd0}}
+    legs_always_on {mitdrop_select.sv
+        {leg_en[k] = run && 3'(k) <= sel;} {leg_en[k] = 3'(k) <= sel;}}
     roles_never_trade {mitdrop_step.sv
         {.role        (group[0]),} {.role        (1'b0),}}
     roles_trade_each_repeat {mitdrop_step.sv

@@ -1028,31 +1028,8 @@ C {devices/lab_pin.sym} 3240 -30 0 1 {name=l253 lab=c1}
 C {devices/lab_pin.sym} 3240 30 0 1 {name=l254 lab=c2}
 C {devices/lab_pin.sym} 3200 0 0 0 {name=l255 lab=shb}
 C {devices/lab_pin.sym} 3240 0 0 1 {name=l256 lab=vdd}
-T {set-high pfet 1/0.25: 7 kOhm at ss, 0 C, 1.62 V; L of 0.25 keeps its off leakage near 0.2 pA at ff and 70 C, where L = 0.15 leaks nA} -300 80 0 0 0.2 0.2 {}
+T {set-high pfet 1/0.25: 7 kOhm at ss, 0 C, 1.62 V; L of 0.25 keeps its off leakage at 0.3 to 1.1 pA at ff and 70 C, where L = 0.15 leaks 0.5 to 30 nA} -300 80 0 0 0.2 0.2 {}
 T {set-low and reset nfet 1/1: under 1 pA off at ff and 70 C, 4.4 kOhm at ss, 0 C} -300 110 0 0 0.2 0.2 {}
 T {share: lvt nfet 2/1 carries mid-rail at ss, 0 C, 1.62 V, where regular devices are off; pfet 16/0.25 takes the top; lvt pfets leak 60 nA/um at ff and 70 C, so none is used} -300 140 0 0 0.2 0.2 {}
 T {conn: nfet 16/0.25, 0.17 mV at 300 nA and 0.7 V at tt and 1.62 V; a pfet with its well on the plate passes nothing at 0.7 V and adds a junction to the plate, so none is used} -300 170 0 0 0.2 0.2 {}
 T {both plates see the same devices in either role} -300 200 0 0 0.2 0.2 {}
-T {estimated wire loads} -400 320 0 0 0.5 0.5 {}
-C {devices/capa.sym} -300 400 0 0 {name=Cwc1
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -300 370 0 0 {name=l257 lab=c1}
-C {devices/lab_pin.sym} -300 430 0 0 {name=l258 lab=vss}
-C {devices/capa.sym} -100 400 0 0 {name=Cwc2
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} -100 370 0 0 {name=l259 lab=c2}
-C {devices/lab_pin.sym} -100 430 0 0 {name=l260 lab=vss}
-C {devices/capa.sym} 100 400 0 0 {name=Cwnode
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 370 0 0 {name=l261 lab=node}
-C {devices/lab_pin.sym} 100 430 0 0 {name=l262 lab=vss}
-T {equal runs to both top plates, about 10 fF each; node 5 fF local, the run to the stack is in the stack} -300 460 0 0 0.2 0.2 {}

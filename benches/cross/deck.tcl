@@ -40,8 +40,10 @@ proc cross::sequence {code} {
     # the stack-alone node is released by clr early and held at its start until conn would rise
     set plate_clr [list {0 1} [list [expr {16 * $clock}] 0]]
     set charge [list {0 0} [list [expr {16 * $clock}] 1] [list [expr {177 * $clock}] 0]]
+    # the logic enables the legs 16 clocks after conn, once the detector has followed the node
+    set run [list {0 0} [list [expr {193 * $clock}] 1]]
     return [dict create rst $rst set $set_line bit $bit share $share swap {{0 0}} clr $clr conn $conn \
-        plate_clr $plate_clr charge $charge conn_time [expr {177 * $clock}]]
+        plate_clr $plate_clr charge $charge run $run conn_time [expr {177 * $clock}]]
 }
 
 # one discharge deck; start is dac (the DAC sets the node through its conn switch, the detector,
@@ -89,8 +91,14 @@ proc cross::deck {title header netlist code select stop data {moved {}} {start d
             "r$name ${name}_source $name 1k"
     }
     for {set i 0} {$i < 8} {incr i} {
-        set level [expr {$i <= $select ? 1 : 0}]
-        lappend lines "vleg_en$i leg_en${i}_source 0 {$level*vdd}" "rleg_en$i leg_en${i}_source leg_en$i 1k"
+        if {$i > $select} {
+            set source 0
+        } elseif {$start eq "dac"} {
+            set source [cross::pwl [dict get $sequence run]]
+        } else {
+            set source "{vdd}"
+        }
+        lappend lines "vleg_en$i leg_en${i}_source 0 $source" "rleg_en$i leg_en${i}_source leg_en$i 1k"
     }
 
     # reltol 1e-5 and steps of 1/4000 of the window hold the crossing time to about 0.01%,

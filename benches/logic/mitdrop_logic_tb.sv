@@ -5,6 +5,7 @@ module mitdrop_logic_tb;
     localparam real VDD         = 1.8;
     localparam real PERIOD      = 62.5;
     localparam int  T_ARM       = 64;
+    localparam int  RUN_DELAY   = 16;
     localparam int  COUNT_MAX   = 65535;
     localparam int  MAX_REPORTS = 40;
     localparam int  MAX_LOG     = 12 * 128;
@@ -27,6 +28,10 @@ module mitdrop_logic_tb;
     int unknown_outputs = 0;
 
     mitdrop_step_top #(.T_ARM(T_ARM)) dut (.*);
+
+    // the select decode alone, with the legs running
+    logic [7:0] leg_decode;
+    mitdrop_select decode (.sel, .run(1'b1), .leg_en(leg_decode));
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -162,6 +167,12 @@ module mitdrop_logic_tb;
             monitor_index++;
         end
 
+        if (conn && conn_run >= RUN_DELAY) begin
+            if (leg_en !== leg_decode)
+                fail($sformatf("legs %b during the run at sel = %0d", leg_en, sel));
+        end else if (leg_en !== 8'h00)
+            fail($sformatf("legs %b outside the run, %0d clocks after conn", leg_en, conn_run));
+
         set_run     = set ? set_run + 1 : 0;
         share_run   = share ? share_run + 1 : 0;
         rst_run     = rst ? rst_run + 1 : 0;
@@ -197,7 +208,7 @@ module mitdrop_logic_tb;
 
         @(posedge conn);
         start_voltage = v2 * det_gain;
-        cross_ns = det_delay_ns + det_cap * det_vs / det_current * 1.0e9
+        cross_ns = RUN_DELAY * PERIOD + det_delay_ns + det_cap * det_vs / det_current * 1.0e9
                    * (1.0 - $exp(-(start_voltage - det_threshold) / det_vs));
         cycles = cross_ns / PERIOD - $floor(cross_ns / PERIOD);
         if (cycles < 0.02 || cycles > 0.98) cross_ns = cross_ns + 0.05 * PERIOD;
@@ -382,9 +393,11 @@ module mitdrop_logic_tb;
             #1;
             units = 0;
             for (int k = 0; k < 8; k++)
-                if (leg_en[k]) units += k == 0 ? 1 : 1 << (k - 1);
-            if (leg_en !== 8'((1 << (s + 1)) - 1) || units != 1 << s)
-                fail($sformatf("sel = %0d: leg_en %b, %0d units", s, leg_en, units));
+                if (leg_decode[k]) units += k == 0 ? 1 : 1 << (k - 1);
+            if (leg_decode !== 8'((1 << (s + 1)) - 1) || units != 1 << s)
+                fail($sformatf("sel = %0d: leg_en %b, %0d units", s, leg_decode, units));
+            if (leg_en !== 8'h00)
+                fail($sformatf("sel = %0d: legs %b while idle", s, leg_en));
         end
         sel = 3'd3;
 

@@ -42,15 +42,15 @@ Every figure below is from the schematic netlists (no block is drawn yet), from 
 
 The simulated ratio itself moves by about 1% between runs whose time steps differ (1.19% and 1.85% for ratio_supply in two runs that differed only in the bench's start-up), so ratio_supply is met with less margin than it seems. The step figures are for one group of four repeats, with the select chosen by a first discharge so that the crossing lies near 200 us (4 at tt, 7 at ss_cold, 0 at ff_hot). The charge-sharing gain g at conn (peak of the stack node after conn over vdis before) was 0.960 at tt, 0.895 at ss_cold (select 7) and 0.978 at ff_hot. The 16 phase taps span 1.17 clocks at ff_hot, 1.55 at tt and 2.32 at ss_cold (`signoff sim signoff/mitdrop.toml phase`).
 
-The stack unit is three pfet_01v8 (W = 0.5 um, L = 0.15 um) in parallel in each of its two diode-connected devices. `make unit` gives, at tt and a threshold of 0.18 V:
+The stack unit is three pfet_01v8 (W = 0.5 um, L = 0.15 um) in parallel in each of its two devices. `make unit` sweeps one diode-connected device at half the stack voltage with gmin at 1e-15 S and gives, at tt and a threshold of 0.18 V:
 
 | temperature | Vs at the threshold | current at the threshold |
 |---|---|---|
-| 0 C | 70.8 mV | 7.94 pA |
-| 27 C | 80.5 mV | 68.1 pA |
+| 0 C | 69.3 mV | 7.67 pA |
+| 27 C | 80.3 mV | 67.8 pA |
 | 70 C | 100.5 mV | 964 pA |
 
-The code-512 crossing time spans 119x (tt), 204x (ss) and 65x (ff) from 0 C and 1.62 V to 70 C and 1.98 V in `make unit`, against a window of 160x, so the short end of cross_512 cannot be met at ss with a select in steps of 2x.
+The code-512 crossing time spans 122x (tt), 241x (ss) and 65x (ff) from 0 C and 1.62 V to 70 C and 1.98 V in `make unit`, against a window of 160x, so the short end of cross_512 cannot be met at ss with a select in steps of 2x.
 
 ## Use
 
@@ -64,7 +64,7 @@ Run the tests:
 
     make test
 
-`make unit` prints the stack unit's characterisation, and `make gain` the charge-sharing gain at conn. `.ci/run` installs what is missing, builds, runs the tests and then `signoff run` on each configuration in `signoff/`.
+`make unit` prints the stack unit's characterisation, `make gain` the charge-sharing gain at conn, `make legs` the ratio change of the node alone between 1.62 and 1.98 V, and `make stack-crossings` the same at the crossings of the specification's ranges. `make layout` draws the DAC and the stack into build/layout, `make layout-png` renders the plots in doc/, and `make layout-plates` prints the DAC's extracted top-plate capacitances. `.ci/run` installs what is missing, builds, runs the tests and then `signoff run` on each configuration in `signoff/`.
 
 ## Documents
 
