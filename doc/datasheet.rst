@@ -1,16 +1,16 @@
 mitdrop datasheet
 =================
 
-mitdrop produces a 10-bit number r such that Vr = r·VDD/1024 is a fixed multiple of kT/q. It runs from the unregulated rail (1.62 to 1.98 V) from 0 to 70 C. This sheet covers the analog core and the logic of one search step, which are built. The search controller, the test mode, the real-number model and the layout are not built yet.
+mitdrop produces a 10-bit number r such that Vr = r·VDD/1024 is a fixed multiple of kT/q. It runs from the unregulated rail (1.62 to 1.98 V) from 0 to 70 C. This sheet covers the analog core and the logic of one search step, which are built. The DAC and the stack are drawn. The search controller, the test mode and the real-number model are not built yet.
 
 Operation
 ---------
 
-A discharge starts with 16 clocks of reset, in which both DAC capacitors are grounded and the stack side of the conn switch, with every mid node of the stack, is cleared to ground. Ten bits follow, LSB first, 16 clocks each: C1 is set to VDD or ground for 7 clocks, and after one clock with both switches open it shares its charge with C2 for 7 clocks. After the last bit vdis holds code·VDD/1024. clr falls, and one clock later conn rises, delayed in the core by one of 16 inverter taps that the logic chooses per repeat. The counter starts on the clock edge that issues conn and stops at the first synchronised falling det after det has been seen high. A discharge in which det is not high within T_arm clocks (64, which is 4 us) ends as no crossing, and a count that reaches 65535 ends as overflow.
+A discharge starts with 16 clocks of reset, in which both DAC capacitors are grounded and the node, with every leg and mid node of the stack, is cleared to ground. Ten bits follow, LSB first, 16 clocks each: the sampling capacitor is set to VDD or ground for 7 clocks, and after one clock with every switch open it shares its charge with the accumulating capacitor for 7 clocks. C1 samples and C2 accumulates while swap is low, and the two trade roles while swap is high. After the last bit both hold code·VDD/1024. clr falls, and one clock later conn rises, delayed in the core by one of 16 inverter taps that the logic chooses per repeat (conn_d), and joins the accumulating capacitor to the node through its own conn switch. The legs of the stack stay off for 16 more clocks, so the node holds its start while the detector follows it, and then discharge it. The counter starts on the clock edge that issues conn and stops at the first synchronised falling det after det has been seen high, so the 16 clocks are common to every count. A discharge in which det is not high within T_arm clocks (64, which is 4 us) ends as no crossing, and a count that reaches 65535 ends as overflow.
 
 A step is a group of four repeats (j = 0 to 3) of three discharges at m1 = r, m2 = floor((3r + j)/4) and m3 = floor((2r + j)/4), so that the codes of a group sum to exactly 4r, 3r and 2r. Each repeat takes the next phase tap. The counts are summed in 26-bit accumulators N1, N2 and N3, and the step's ratio is (N1 - N2)/(N1 - N3).
 
-The stack width is 2^sel units, where leg k of the stack is enabled while k <= sel. The select is set per die at 1.8 V and 35 C so that the crossing at code 512 lies nearest 125 us. A unit is three pfet_01v8 of W = 0.5 um and L = 0.15 um in parallel, in series with three more, each group in its own n-well with its body on its own source. The threshold is vdd/10.
+The stack width is 2^sel units, where leg k of the stack is enabled while k <= sel and the discharge runs. Legs 0 to 4 connect through a pfet whose gate is driven to vss, and legs 5 to 7 through an nfet whose gate is driven to vdd, so that the legs in use when cold and the legs left off when hot load the node the same at every supply. The select is set per die at 1.8 V and 35 C so that the crossing at code 512 lies nearest 125 us. A unit is three pfet_01v8 of W = 0.5 um and L = 0.15 um in parallel, in series with three more, each group in its own n-well with its body on its own source. The threshold is vdd/10.
 
 Core pins
 ---------
@@ -29,25 +29,31 @@ Core pins
      - grounds both DAC capacitors
    * - set, bit
      - in
-     - sets C1 to VDD (bit high) or ground (bit low)
+     - sets the sampling capacitor to VDD (bit high) or ground (bit low)
    * - share
      - in
      - joins C1 and C2
+   * - swap
+     - in
+     - low: C1 samples and C2 accumulates; high: the other way
    * - clr
      - in
-     - clears the stack side and every mid node to ground
+     - clears the node and every leg and mid node to ground
    * - conn
      - in
-     - connects C2 to the stack, after the phase tap
+     - connects the accumulating capacitor to the node, after the phase tap
    * - phase[3:0]
      - in
      - phase tap of conn
    * - leg_en[7:0]
      - in
-     - stack legs, a thermometer of sel
+     - stack legs, a thermometer of sel while the discharge runs
    * - det
      - out
-     - high while the stack node is above the threshold
+     - high while the node is above the threshold
+   * - conn_d
+     - out
+     - conn after the phase tap, for the logic
 
 Every core input passes through two of the core's own inverters on vdd.
 
@@ -89,6 +95,14 @@ Logic of a step
      - in
      - 1
      - from the core, synchronised by two flops
+   * - rst, set, dac_bit, share, clr, conn, phase, leg_en
+     - out
+     - 1 to 8
+     - core drive; leg_en is the thermometer of sel from 16 clocks after conn to the end of the discharge
+   * - swap
+     - out
+     - 1
+     - the DAC roles, the parity of the group, moved only while rst is high
    * - n1, n2, n3
      - out
      - 26

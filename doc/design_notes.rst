@@ -36,6 +36,15 @@ The cross bench lost its CPU figure and its stack-alone flag
 DAC
 ---
 
+Incomplete share at ss and 0 C
+   The first share switch was a regular transmission gate. At ss, 0 C and 1.62 V its resistance times width was 288 kOhm um at 0.9 V, where both devices are nearly off, so each share left a residue and every major carry stepped down (80 and 47 LSB with two seeds). The share switch is now an nfet_01v8_lvt of W = 2 um, L = 1 um beside a pfet_01v8 of W = 16 um, L = 0.25 um. Its worst resistance is 50.8 kOhm, above the plan's 20 kOhm, but the residue after 7 clocks is 0.060 mV at 0.58 VDD (``make dac-switch``).
+
+Plate leakage at ff and 70 C
+   pfets of L = 0.15 um leak 0.5 to 30 nA/um at ff, 70 C with the gate at the source, and nfets narrower than 1 um about 19 pA/um. The accumulating plate lost about 0.9% of its charge during a conversion. The plate switches are now pfets of L = 0.25 um and nfets of W = 1 um, L = 1 um, with no lvt pfet anywhere. A first mend with an lvt share nfet of W = 6 um leaked 160 pA. The plate still leaks 35 to 73 pA at ff_hot, mostly through the lvt share nfet (11 to 17 pA/um almost independent of Vds), against the plan's 20 pA, while the DNL stays at 0.027 LSB there.
+
+Conn pfet with its well on the plate
+   A conn pfet with its n-well on its plate, meant to make the switch drop independent of VDD, passed nothing at 0.7 V even at tt, and its junction added about 0.1% of ratio error. It was removed. An lvt pfet conducts but leaks 60 to 280 nA/um when off at ff_hot. The conn switch is an nfet of W = 16 um, L = 0.25 um, whose drop at 300 nA and 0.7 V changes by 100 to 175 uV between 1.62 and 1.98 V.
+
 Wire estimate unbalanced the top plates
    With the stack as the DAC's load, the stack's own estimate for the run of vdis to the conn switch (5 fF) had no partner on C1. The dac bench at tt gave a ratio error of -0.196% and a DNL of 0.93 LSB at the major carries. C1 now carries a dummy run of the same length (its wire estimate is 10 fF against 5 fF local on vdis), which gave 0.055% and 0.35 LSB (``signoff sim signoff/mitdrop.toml dac --corner tt --samples 0``).
 
@@ -152,7 +161,10 @@ The default tolerances spoiled the ratio
    At the default reltol the ratio moved by up to 11% between supplies and did not even keep its sign. The default abstol (1 pA) is coarse against a stack current of picoamperes near the threshold, and setting it to 1e-15 A made reltol 1e-4 agree with the tightest run within 0.013%. The node bench runs at reltol 1e-5, abstol 1e-15 A and steps of at most 100 ns, which agrees with the run at reltol 1e-6 and 15 ns steps within 0.003%.
 
 Every load on the node moved the ratio with the supply
-   With the first-cut DAC (a transmission-gate conn switch with its NMOS gate on vdd) the node bench at tt gave a ratio change of 1.30% between 1.62 and 1.98 V (5.87 %/V through S = 0.61). The starts after conn differed by up to 1.3 mV between supplies at matched codes. With the DAC's switches resized (conn switch of W = 16 um, L = 0.25 um, plate switches of L = 0.25 and 1 um) the plates matched between supplies within 0.02% in their differences, and the change fell to 0.147% (0.61 %/V). Taking the loads off one at a time at the same settings gave 0.147% with every load, 0.144% with the leg enables on a fixed 1.8 V, 0.083% with the DAC and its controls on a fixed 1.8 V, 0.113% with the detector's reference from a divider on 1.8 V, and 0.015% (0.06 %/V) without the detector. The detector is therefore the largest remaining share. Its pair is not a plain capacitive load: above the threshold the open-loop five-transistor pair steers its whole tail through the node-side device, so the tail follows the node, and at conn the tail lags the node for about a microsecond while its source charges it. The node then droops by up to 25 mV and recovers, and near the lowest start a few millivolts stay for tens of microseconds. The pair was resized as a trial at the same settings: lvt W = 8 um, L = 4 um gave 0.70 %/V, W = 4 um, L = 4 um with a load of W = 2 um, L = 12 um 0.93 %/V, W = 32 um, L = 4 um 0.97 %/V, and a tail of twice the current 0.91 %/V, all worse than W = 16 um, L = 4 um with its 1 uA tail. The detector stays as it is, and node_supply stays pending.
+   With the first-cut DAC (a transmission-gate conn switch with its NMOS gate on vdd) the node bench at tt gave a ratio change of 1.30% between 1.62 and 1.98 V (5.87 %/V through S = 0.61). The starts after conn differed by up to 1.3 mV between supplies at matched codes. With the DAC's switches resized (conn switch of W = 16 um, L = 0.25 um, plate switches of L = 0.25 and 1 um) the plates matched between supplies within 0.02% in their differences, and the change fell to 0.147% (0.61 %/V). Taking the loads off one at a time at the same settings gave 0.147% with every load, 0.144% with the leg enables on a fixed 1.8 V, 0.083% with the DAC and its controls on a fixed 1.8 V, 0.113% with the detector's reference from a divider on 1.8 V, and 0.015% (0.06 %/V) without the detector. The detector is therefore the largest remaining share. Its pair is not a plain capacitive load: above the threshold the open-loop five-transistor pair steers its whole tail through the node-side device, so the tail follows the node, and at conn the tail lags the node for about a microsecond while its source charges it. The node then droops by up to 25 mV and recovers, and near the lowest start a few millivolts stay for tens of microseconds. The pair was resized as a trial at the same settings: lvt W = 8 um, L = 4 um gave 0.70 %/V, W = 4 um, L = 4 um with a load of W = 2 um, L = 12 um 0.93 %/V, W = 32 um, L = 4 um 0.97 %/V, and a tail of twice the current 0.91 %/V, all worse than W = 16 um, L = 4 um with its 1 uA tail. The detector stays as it is.
+
+The detector's step at conn moved the ratio
+   The pair's tail lags the node for about 0.3 us after conn, and during that time the node droops by up to 11 mV and recovers, while the stack already discharges it at its highest current. The droop's shape depends on the threshold and on the tail current, both of which follow VDD, so the starts took a code-dependent error that changed with the supply (about 1 mV at the lowest start). The logic now enables the legs 16 clocks (1 us) after conn, so the node holds its start while the detector settles and the stack starts from a settled node. The counter still starts at conn, and the 16 clocks cancel in the count differences. At tt with the same netlists the ratio change fell from 0.71 to 0.067 %/V, and to 0.010 %/V without the detector (node bench with ``NODE_LEGS_DELAY`` at 0 and 16).
 
 Layout
 ------

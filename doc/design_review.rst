@@ -116,8 +116,8 @@ The first transistor cut was reviewed from its netlists, benches and waveforms, 
    * - R11
      - With the detector on an ideal copy of the node the ratio still moved 0.47% between supplies. A switch in series with the node whose drop at the top start depends on its gate drive makes the node's current depend on VDD.
      - serious
-     - The conn switches in the DAC are PMOS devices driven to vss, each with its n-well on its own plate, so their drop depends on the plate voltage alone. The loads were taken off the node one at a time in the node bench to find the rest.
-     - node bench with NODE_LOADS set (design notes)
+     - The loads were taken off the node one at a time in the node bench. The leg switches are PMOS devices driven to vss on the legs that are on when cold and NMOS devices on those that are off when hot, the conn switch is a wide NMOS whose drop changes by at most 175 uV, and the largest share, the detector's tail following the node's step at conn, is removed by enabling the legs 16 clocks after conn.
+     - node bench with NODE_LOADS and NODE_LEGS_DELAY set (design notes); make legs; logic bench (legs run)
    * - R12
      - ngspice's default gmin parallels each stack device and adds 32% to a unit's current at the threshold at ss and 0 C.
      - serious

@@ -3,10 +3,10 @@ set switch_sizes {
     set_high {pfet 1.0 0.25}
     set_low {nfet 1.0 1.0}
     reset {nfet 1.0 1.0}
-    conn_n {nfet 10 0.25}
-    conn_p {pfet 10 0.25}
-    share_n {nfet_lvt 2.0 0.5}
-    share_p {pfet 10 0.25}
+    conn_n {nfet 16 0.25}
+    conn_p none
+    share_n {nfet_lvt 2.0 1.0}
+    share_p {pfet 16 0.25 1 5}
     logic_n {nfet 0.42 0.15}
     logic_p {pfet 0.84 0.15}
 }
@@ -34,7 +34,11 @@ proc paint_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# the centre is snapped first, because edges rounded one by one can leave a via a
+# grid step under its minimum size, and then the written GDS has no cut in it
 proc square {layer x y half} {
+    set x [expr {[u $x] / 200.0}]
+    set y [expr {[u $y] / 200.0}]
     paint_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -107,12 +111,19 @@ proc generated {device args} {
 # width only, which keeps its source and drain stripes, and so c1 and c2, apart
 proc device {kind width length fingers {cover 100}} {
     regsub {^([np]fet)} $kind {\1_01v8} model
-    set contacts [list diffcov $cover viasrc $cover viadrn $cover]
+    lassign $cover diffusion via
+    if {$via eq {}} {
+        set via $diffusion
+    }
+    set contacts [list diffcov $diffusion viasrc $via viadrn $via]
     return [generated $model w $width l $length nf $fingers m 1 guard 1 {*}$contacts]
 }
 
 # fingers of at most finger_limit, on the 10 nm grid where a count allows it
-proc fingers {width} {
+proc fingers {width {count {}}} {
+    if {$count ne {}} {
+        return $count
+    }
     set least [expr {int(ceil($width / $::finger_limit - 1e-6))}]
     for {set count $least} {$count < 2 * $least + 2} {incr count} {
         set each [expr {$width / $count * 100}]
@@ -298,8 +309,14 @@ proc drawn {devices} {
     return [lsearch -all -inline -not -index 0 $devices none]
 }
 
+# a fourth field in the table fixes the number of fingers, and a fifth shortens the
+# metal1 over the contacts, which faces the other plate's stripe
 proc plate_switch {role left right gate body} {
-    return [list {*}[size $role] $left $right $gate $body 0 $::switch_contacts]
+    lassign [size $role] kind width length count via
+    if {$kind eq "none"} {
+        return none
+    }
+    return [list $kind $width $length $left $right $gate $body 0 [list $::switch_contacts $via] $count]
 }
 
 # one capacitor's decode and switches, outermost first; swap picks its role
@@ -353,8 +370,8 @@ proc mirrored {devices} {
         if {[lindex $device 0] eq "link"} {
             lappend result $device
         } else {
-            lassign $device kind width length left right gate body - cover
-            lappend result [list $kind $width $length $right $left $gate $body 1 $cover]
+            lassign $device kind width length left right gate body - cover count
+            lappend result [list $kind $width $length $right $left $gate $body 1 $cover $count]
         }
     }
     return $result
@@ -374,7 +391,7 @@ proc shared {} {
     lappend devices {link setb} {link swapb} {link rstb}
     lappend devices [plate_switch share_n c1 c2 sh vss]
     lappend devices [plate_switch share_p c1 c2 shb vdd]
-    lappend devices {link c2} {link rs} {link shb} {link sh}
+    lappend devices {link c2} {shield vss} {link rs} {link shb} {link sh}
     foreach {input output} {rstb rs share shb shb sh} {
         lappend devices [list pfet $wp 0.15 vdd $output $input vdd]
     }
@@ -412,12 +429,24 @@ proc row {devices x y} {
             set x [expr {$x + 0.3}]
             continue
         }
-        lassign $device kind width length left right gate body flip cover
+
+        # the c2 link runs the height of the row; a grounded line beside it keeps the
+        # reset link off it and gives c2 the load that c1 sees from its own track
+        if {[lindex $device 0] eq "shield"} {
+            set x [expr {$x + 0.3}]
+            set top [track_y upper [lindex $device 1]]
+            stub $x $top [track_y lower c2] 0.19
+            paint_rect m2 [expr {$x - 0.14}] [expr {$top - 0.19}] [expr {$x + 0.14}] [expr {$top + 0.19}]
+            connect upper [lindex $device 1] $x
+            set x [expr {$x + 0.3}]
+            continue
+        }
+        lassign $device kind width length left right gate body flip cover count
         if {$cover eq {}} {
             set cover 100
         }
         set d [expr {$flip eq "1" ? -1 : 1}]
-        set fingers [fingers $width]
+        set fingers [fingers $width $count]
         lassign [device $kind [expr {$width / $fingers}] $length $fingers $cover] name stripes top bottom ring
         lassign $ring rx ry
         if {[list $kind $body] ne $previous} {
@@ -522,14 +551,14 @@ set devices [concat $left [fix_names [shared]] [mirrored [fix_names [half 2]]]]
 # the channel opens to fit the tallest device
 set tallest 0.0
 foreach item $devices {
-    if {[lindex $item 0] eq "link"} {
+    if {[lindex $item 0] in {link shield}} {
         continue
     }
-    lassign $item kind width length - - - - - cover
+    lassign $item kind width length - - - - - cover count
     if {$cover eq {}} {
         set cover 100
     }
-    set fingers [fingers $width]
+    set fingers [fingers $width $count]
     lassign [device $kind [expr {$width / $fingers}] $length $fingers $cover] - - - - ring
     set tallest [expr {max($tallest, [lindex $ring 1])}]
 }
