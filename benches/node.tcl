@@ -26,7 +26,7 @@ set temperature [setting SIGNOFF_TEMP]
 # bench settings from the tolerance study in the design notes
 set reltol [setting NODE_RELTOL 1e-5]
 set max_step [setting NODE_STEP 100e-9]
-set options [setting NODE_OPTIONS abstol=1e-15]
+set options [setting NODE_OPTIONS "abstol=1e-15 vntol=1e-9 chgtol=1e-18"]
 
 # the logic enables the legs 16 clocks after conn; NODE_LEGS_DELAY moves that edge for a study
 # studies only: loads taken off the node (no_detector; fixed_legs for leg enables at 1.8 V at

@@ -166,6 +166,9 @@ Every load on the node moved the ratio with the supply
 The detector's step at conn moved the ratio
    The pair's tail lags the node for about 0.3 us after conn, and during that time the node droops by up to 11 mV and recovers, while the stack already discharges it at its highest current. The droop's shape depends on the threshold and on the tail current, both of which follow VDD, so the starts took a code-dependent error that changed with the supply (about 1 mV at the lowest start). The logic now enables the legs 16 clocks (1 us) after conn, so the node holds its start while the detector settles and the stack starts from a settled node. The counter still starts at conn, and the 16 clocks cancel in the count differences. At tt with the same netlists the ratio change fell from 0.71 to 0.067 %/V, and to 0.010 %/V without the detector (node bench with ``NODE_LEGS_DELAY`` at 0 and 16).
 
+The default vntol spoiled the low supply
+   With the final DAC (conn nfet of W = 16 um alone) and the mixed leg switches, the node bench at tt in role 0 gave a ratio at 1.62 V of 0.18571 at reltol 1e-5 and 100 ns steps, 0.18650 at 40 ns steps and 0.18529 at reltol 1e-6 and 15 ns steps, while the ratio at 1.98 V held within 0.03% (0.18614, 0.18610 and 0.18616). Crossing times at 1.62 V moved by up to 60 ns between these runs, against about 1 ns in the tolerance study of the earlier circuit. The default vntol (1 uV) was the cause: near the threshold the node falls by about 0.3 mV/us, so a few microvolts of error at each step add up to tens of nanoseconds. With vntol at 1e-9 V and chgtol at 1e-18 C, reltol 1e-5 and 100 ns steps gave 0.18528 and 0.18615, within 0.004% of the run at reltol 1e-6 and 15 ns steps, so the final circuit's change at tt is 0.47% (2.02 %/V). The node and supply benches run with these settings. The starts themselves agree between the runs: the node drops at the legs' start by 12.2, 8.5 and 5.0 mV at 1.62 V and 13.8, 10.1 and 6.6 mV at 1.98 V, a shift common to the three codes, and V1 - V3 after conn is 0.14% smaller at 1.98 V than at 1.62 V.
+
 Layout
 ------
 
@@ -180,6 +183,18 @@ Top plates differed by 4.3 fF
 
 Top plates came out unconnected
    via3 and via4 drawn at their cut size gave no cut in Magic's GDS, which needs at least 0.32 and 1.18 um. They are drawn at those sizes now.
+
+A via went missing from the GDS
+   The drawing procedure rounded each edge of a square to the 5 nm grid on its own, which left one via1 at 0.255 um. Magic wrote no cut for it, so two decode nets opened in the GDS while Magic's own extraction of the cell showed no open. LVS through signoff found it. Squares now snap their centre first.
+
+The share pfet coupled the plates
+   The share pfet of W = 16 um is one finger now. With eight fingers and contacts over 20% of the width it put 1.157 fF between C1 and C2, with one finger 0.819 fF, and with metal1 over 5% of its contacts 0.612 fF (``make layout-plates``), against an aim of 0.2 fF. About 0.23 fF comes from outside the switch. The extracted DNL is 0.04 to 0.09 LSB with C1 accumulating and 0.45 to 0.51 LSB with C2 accumulating (``signoff run signoff/mitdrop_dac.toml``), more than the coupling alone explains.
+
+The reset line ran beside a top plate
+   The taller switch row put the reset link beside the link of C2, 1.81 fF between them. A vss line between the two brought it under 0.2 fF with the plate wiring still matched.
+
+A regular share nfet was not a fault
+   A planted share nfet of regular threshold gave the same DNL at ss_cold as the lvt one (0.460 against 0.466 LSB), because the pfet of W = 16 um carries mid-rail there. The planted circuit fault of the DAC is a share pfet with its n-well on C1, a slip that the first conn switch had, which gives 299 to 381 LSB.
 
 Logic and co-simulation
 -----------------------
