@@ -167,7 +167,10 @@ The detector's step at conn moved the ratio
    The pair's tail lags the node for about 0.3 us after conn, and during that time the node droops by up to 11 mV and recovers, while the stack already discharges it at its highest current. The droop's shape depends on the threshold and on the tail current, both of which follow VDD, so the starts took a code-dependent error that changed with the supply (about 1 mV at the lowest start). The logic now enables the legs 16 clocks (1 us) after conn, so the node holds its start while the detector settles and the stack starts from a settled node. The counter still starts at conn, and the 16 clocks cancel in the count differences. At tt with the same netlists the ratio change fell from 0.71 to 0.067 %/V, and to 0.010 %/V without the detector (node bench with ``NODE_LEGS_DELAY`` at 0 and 16).
 
 The default vntol spoiled the low supply
-   With the final DAC (conn nfet of W = 16 um alone) and the mixed leg switches, the node bench at tt in role 0 gave a ratio at 1.62 V of 0.18571 at reltol 1e-5 and 100 ns steps, 0.18650 at 40 ns steps and 0.18529 at reltol 1e-6 and 15 ns steps, while the ratio at 1.98 V held within 0.03% (0.18614, 0.18610 and 0.18616). Crossing times at 1.62 V moved by up to 60 ns between these runs, against about 1 ns in the tolerance study of the earlier circuit. The default vntol (1 uV) was the cause: near the threshold the node falls by about 0.3 mV/us, so a few microvolts of error at each step add up to tens of nanoseconds. With vntol at 1e-9 V and chgtol at 1e-18 C, reltol 1e-5 and 100 ns steps gave 0.18528 and 0.18615, within 0.004% of the run at reltol 1e-6 and 15 ns steps, so the final circuit's change at tt is 0.47% (2.02 %/V). The node and supply benches run with these settings. The starts themselves agree between the runs: the node drops at the legs' start by 12.2, 8.5 and 5.0 mV at 1.62 V and 13.8, 10.1 and 6.6 mV at 1.98 V, a shift common to the three codes, and V1 - V3 after conn is 0.14% smaller at 1.98 V than at 1.62 V.
+   With the final DAC (conn nfet of W = 16 um alone) and the mixed leg switches, the node bench at tt in role 0 gave a ratio at 1.62 V of 0.18571 at reltol 1e-5 and 100 ns steps, 0.18650 at 40 ns steps and 0.18529 at reltol 1e-6 and 15 ns steps, while the ratio at 1.98 V held within 0.03% (0.18614, 0.18610 and 0.18616). Crossing times at 1.62 V moved by up to 60 ns between these runs, against about 1 ns in the tolerance study of the earlier circuit. The default vntol (1 uV) was the cause: near the threshold the node falls by about 0.3 mV/us, so a few microvolts of error at each step add up to tens of nanoseconds. With vntol at 1e-9 V and chgtol at 1e-18 C, reltol 1e-5 and 100 ns steps gave 0.18528 and 0.18615, within 0.004% of the run at reltol 1e-6 and 15 ns steps, so the final circuit's change at tt is 0.47% (2.02 %/V). The node and supply benches run with these settings.
+
+The final conn and leg switches undid the delayed legs
+   At the converged settings the interim circuit (conn transmission gate of W = 10 um, L = 0.25 um with its pfet well on the plate, first-cut NMOS leg switches) gives 0.695 %/V at tt with the legs enabled at conn and 0.073 %/V with the legs enabled 16 clocks later, which meets the 0.35 %/V of node_supply at tt. The final circuit, with the DAC's conn switch an nfet of W = 16 um alone and the mixed leg switches, gives 2.02 %/V with the delayed legs. Exchanging blocks gave 1.28 %/V (ratio falling with VDD) for the interim DAC with the final stack and 2.32 %/V (ratio rising with VDD) for the final DAC with the first-cut stack, so both switch changes, made for the DAC's leakage at ff_hot and for the legs' drop at 70 C, move the ratio with the supply once the legs start after the node has settled. The next attempt is to choose the conn and leg switches on the node bench with the delayed legs at every corner. The starts themselves agree between the runs: the node drops at the legs' start by 12.2, 8.5 and 5.0 mV at 1.62 V and 13.8, 10.1 and 6.6 mV at 1.98 V, a shift common to the three codes, and V1 - V3 after conn is 0.14% smaller at 1.98 V than at 1.62 V.
 
 Layout
 ------

@@ -8,39 +8,42 @@ A serial charge-redistribution DAC sets a 2 pF node to a code times VDD/1024. A 
  clk, rst_n, start, sel, target, test pins
         |
   mitdrop_logic (SystemVerilog): step, sequencer, counter, select decode
-        | rst set bit share clr conn phase[3:0] leg_en[7:0]      ^ det
-  mitdrop_core (SPICE) --------------------------------------------|-----
-  | input drivers on vdd                                           |    |
-  | mitdrop_phase -> conn_d                                        |    |
-  | mitdrop_dac  C1 <share> C2 = vdis --conn_d-- mitdrop_stack     |    |
-  |                                                top ---> inp     |    |
-  | mitdrop_divider  vth ------------------------------> inm  mitdrop_detector
-  | mitdrop_bias  beta multiplier, start-up ---> pbias -------------^    |
-  -----------------------------------------------------------------------
+        | rst set bit share swap clr conn phase[3:0] leg_en[7:0]        ^ det, conn_d
+  mitdrop_core (SPICE) ------------------------------------------------|-----
+  | input drivers on vdd                                                |    |
+  | mitdrop_phase -> conn_d                                             |    |
+  | mitdrop_dac  C1 <share> C2, each with its conn switch --> node      |    |
+  | mitdrop_stack on node                              node ---> inp    |    |
+  | mitdrop_divider  vth -----------------------------------> inm  mitdrop_detector
+  | mitdrop_bias  beta multiplier, start-up ---> pbias -----------------^    |
+  ----------------------------------------------------------------------------
 ```
 
-The six leaves are xschem schematics in `xschem/`, the core that joins them is `spice/mitdrop_core.spice`, and the logic is in `rtl/`. The search controller, the test mode, the real-number model and the layout are not built yet. They are listed in `signoff/pending`.
+The six leaves are xschem schematics in `xschem/`, the core that joins them is `spice/mitdrop_core.spice`, and the logic is in `rtl/`. C1 and C2 trade roles on alternate groups (swap), and the logic enables the stack's legs 16 clocks after conn, so that the node holds its start while the detector follows it. The DAC and the stack are drawn in Magic by `layout/mitdrop_dac.tcl` and `layout/mitdrop_stack.tcl`, and each has a configuration of its own (`signoff/mitdrop_dac.toml`, `signoff/mitdrop_stack.toml`). The search controller, the test mode and the real-number model are not built yet. They are listed in `signoff/pending`.
 
 ## Results
 
-Every figure below is from the schematic netlists (no block is drawn yet), from the CI run (`.ci/run`, which calls `signoff run signoff/mitdrop.toml`) of 2026-12-21 on a clean clone, unless another command is named. Limits are the specification's.
+Every figure below is from the CI run (`.ci/run` on a clean clone, 2026-12-22), which runs `signoff run` on each configuration in `signoff/`, unless another command is named. That run had not ended when these figures were taken: the step bench at ss_cold, the supply bench, the node bench and the two configurations of the drawn blocks were still running, so their rows give the figures of the runs named in them. The DAC and the stack are drawn, so every bench of `signoff/mitdrop.toml` simulates their extracted netlists (capacitance only) with the other leaves as schematics with estimated wire loads. Limits are the specification's, and node_supply is the project's own row for the node's share of the line-regulation budget.
 
-| row | figure | limit | status |
-|---|---|---|---|
-| step_typical | counter ratio against crossing-time ratio 0.077% at tt | 1% | met |
-| step_corners | 0.077% (tt), 0.075% (ss_cold), 0.34% (ff_hot) | 1% | met |
-| ratio_supply | ratio at 1.62 V against 1.98 V, 1.85% at tt | 3% | met |
-| analog_current | 2.39 uA at tt, 1.8 V (1.92 uA ss_cold, 4.08 uA ff_hot) | 8 uA | met |
-| detector_offset | sigma 2.02 mV over 50 seeds at tt | 3 mV | met |
-| bias_startup | 9.04 us from the start of a 10 us ramp, worst at ss_cold | 15 us | met |
-| cross_monotonic | 7 of 7 rising steps at every corner, supply and temperature | 7 | met |
-| cross_512 | 13.5 us (tt) and 14.1 us (ss_cold) at 70 C and 1.98 V; 29.1 to 2921 us elsewhere | 25 us to 4 ms | not met, pending |
-| dac_dnl | largest DNL at the major carries 0.55 LSB over 30 seeds at tt; systematic ratio error within -0.029% to 0.057% | 1 LSB | met |
-| line_regulation, model_agreement | model not built | 1.5 %/V, 3% | pending |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs (`make logic-bench`) | 0 | met |
-| flow_* | flow not run | | pending |
+| row | figure | view | limit | status |
+|---|---|---|---|---|
+| step_typical, step_corners | counter ratio against crossing-time ratio 0.024% (tt), not finished in the CI run (5 of 13 discharges of 2.1 ms after 67 CPU-minutes) (ss_cold), 0.013% (ff_hot) | extracted DAC and stack | 1% | met at tt and ff_hot, undecided at ss_cold, pending |
+| analog_current | 2.49 uA at tt, 1.8 V (4.52 uA at ff_hot) | extracted DAC and stack | 8 uA | met |
+| ratio_supply | not finished in the CI run (no discharge done after 67 CPU-minutes at vntol 1 nV) | extracted DAC and stack | 3% | undecided, pending |
+| node_supply | 0.47% of ratio change between 1.62 and 1.98 V at tt, 2.02 %/V through S = 0.54 (node bench runs directly at tt on the schematic netlists of the final circuit, role 0; the CI run had not finished the node bench at the end of the session) | schematic | 0.35 %/V | not met, pending |
+| dac_dnl | worst of 30 seeds 0.58 LSB (tt), 0.57 LSB (ss_cold), 0.63 LSB (ff_hot); ratio error 0.04 to 0.20% in the two roles | extracted DAC | 1 LSB | met |
+| cross_monotonic | 7 of 7 rising steps at every corner, supply and temperature | extracted DAC and stack | 7 | met |
+| cross_512 | 18.9 us (tt, select 4) and 9.98 us (ss_cold, select 7) at 70 C and 1.98 V; 2122 and 2155 us at 0 C and 1.62 V | extracted DAC and stack | 25 us to 4 ms | not met, pending after three attempts |
+| detector_offset | sigma 2.03 mV over 50 seeds at tt | schematic | 3 mV | met |
+| bias_startup | 9.06 us from the start of a 10 us ramp at ss_cold (8.26 us tt, 7.11 us ff_hot) | schematic | 15 us | met |
+| phase_span | 1.55 (tt), 2.32 (ss_cold), 1.17 (ff_hot) clocks | schematic | 1 clock | met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs (`make logic-bench`) | RTL | 0 | met |
+| mitdrop_dac dnl | 0.059 and 0.472 LSB (tt), 0.036 and 0.447 (ss_cold), 0.091 and 0.507 (ff_hot) in the two roles, without mismatch; DRC clean, LVS match (`signoff run signoff/mitdrop_dac.toml`, SIGNOFF PASS) | extracted | 1 LSB | met |
+| mitdrop_stack cross_monotonic | 7 of 7 at every corner, supply and temperature, stack alone; DRC clean, LVS match (`signoff run signoff/mitdrop_stack.toml`, SIGNOFF PASS) | extracted | 7 | met |
+| line_regulation, model_agreement | model not built | | 1.5 %/V, 3% | pending |
+| flow_* | flow not run | | | pending |
 
-The simulated ratio itself moves by about 1% between runs whose time steps differ (1.19% and 1.85% for ratio_supply in two runs that differed only in the bench's start-up), so ratio_supply is met with less margin than it seems. The step figures are for one group of four repeats, with the select chosen by a first discharge so that the crossing lies near 200 us (4 at tt, 7 at ss_cold, 0 at ff_hot). The charge-sharing gain g at conn (peak of the stack node after conn over vdis before) was 0.960 at tt, 0.895 at ss_cold (select 7) and 0.978 at ff_hot. The 16 phase taps span 1.17 clocks at ff_hot, 1.55 at tt and 2.32 at ss_cold (`signoff sim signoff/mitdrop.toml phase`).
+The ratio benches (node and supply) run at reltol 1e-5, abstol 1e-15 A, vntol 1 nV and chgtol 1e-18 C, the setting that a tolerance study (doc/design_notes.rst) found within 0.004% of the ratio at reltol 1e-6 and 15 ns steps. At the default tolerances the node bench's ratio moved by up to 11% between supplies. The step figures are for one group of four repeats, with the select chosen by a first discharge so that the crossing lies near 200 us. The charge-sharing gain g at conn was 0.919 at tt and 0.908 at ff_hot.
 
 The stack unit is three pfet_01v8 (W = 0.5 um, L = 0.15 um) in parallel in each of its two devices. `make unit` sweeps one diode-connected device at half the stack voltage with gmin at 1e-15 S and gives, at tt and a threshold of 0.18 V:
 
