@@ -123,7 +123,7 @@ Logic of a step
 Figures
 -------
 
-The figures are from the schematic netlists with estimated wire loads, from the CI run of 2026-12-21 (``signoff run signoff/mitdrop.toml``) unless another command is named. The CPU times were taken with eight runs sharing eight cores. No block is drawn yet.
+The figures are from the CI run of 2026-12-22 on a clean clone (``signoff run signoff/mitdrop.toml``), in which the DAC and the stack are extracted from their layouts (capacitance only) and the other leaves are schematics with estimated wire loads. The step bench at ss_cold had not finished when they were taken.
 
 .. list-table::
    :header-rows: 1
@@ -134,24 +134,24 @@ The figures are from the schematic netlists with estimated wire loads, from the 
      - ff_hot
      - limit
    * - counter ratio against crossing-time ratio, one group
-     - 0.077%
-     - 0.075%
-     - 0.34%
+     - 0.024%
+     - not finished
+     - 0.013%
      - 1%
    * - analog current over the step
-     - 2.39 uA
-     - 1.92 uA
-     - 4.08 uA
+     - 2.49 uA
+     - not finished
+     - 4.52 uA
      - 8 uA at tt
    * - select chosen by the step bench
-     - 4
+     - 5
      - 7
-     - 0
+     - 1
      -
    * - charge-sharing gain g at conn
-     - 0.960
-     - 0.895
-     - 0.978
+     - 0.919
+     - not finished
+     - 0.908
      -
    * - span of the 16 phase taps
      - 1.55 clocks
@@ -159,28 +159,26 @@ The figures are from the schematic netlists with estimated wire loads, from the 
      - 1.17 clocks
      - at least 1 clock
    * - bias start from a 10 us ramp
-     - 8.05 us
-     - 9.04 us
-     - 5.90 us
+     - 8.26 us
+     - 9.06 us
+     - 7.11 us
      - 15 us
    * - idle current of bias, detector and divider
      - 2.09 uA
      - 1.72 uA
-     - 2.66 uA
-     -
-   * - ngspice CPU time of the step, per 1000 clocks
-     - 14.2 s
-     - 5.3 s
-     - 30 s
+     - 2.67 uA
      -
    * - crossing at code 512, 70 C and 1.98 V
-     - 13.5 us
-     - 14.1 us
-     - 29.1 us
+     - 18.9 us
+     - 9.98 us
+     - 20.9 us
      - 25 us to 4 ms
+   * - DAC DNL at the major carries, worst of 30 seeds
+     - 0.58 LSB
+     - 0.57 LSB
+     - 0.63 LSB
+     - 1 LSB
 
-At tt, the ratio at 1.62 V agrees with that at 1.98 V within 1.85% (limit 3%), with r = 464 and 380 so that r·VDD agrees within 0.7 mV. The detector's offset sigma is 2.02 mV over 50 seeds at tt (limit 3 mV), and its rise from a cleared input at 70 mV of overdrive is 0.15 us at every corner (0.16 us at ss_cold with 60 mV), against T_arm of 4 us.
-
-The DAC's largest DNL at the major carries is 0.55 LSB over 30 mismatch seeds at tt (limit 1 LSB), and its C1 to C2 ratio error lies within -0.029% and 0.057% (sigma 0.024%).
+The detector's offset sigma is 2.03 mV over 50 seeds at tt (limit 3 mV), and its rise from a cleared input is 0.19 us. The DAC's C1 to C2 ratio error lies between 0.04% and 0.20% over the seeds and the two roles, and the roles trade on alternate groups so that it cancels to first order in the accumulated counts.
 
 The detector's noise has not been estimated yet.
