@@ -57,6 +57,9 @@ Coarse steps made a false DNL
 Phase taps
 ----------
 
+The tap bench misread the slowest crossing
+   The phase bench run once at the crossings of the ranges (``signoff sim`` of a scratch configuration) gave spans of 1.81 clocks at ff, 70 C, 1.62 V, 2.32 at ss, 0 C with res and cap low, 1.17 at ff, 70 C with res and cap high, and 1.02 at ff, 0 C, 1.98 V. At ss, 70 C, 1.62 V it printed a first tap delay of -281 ns and a span of -4.0 clocks: the line there is slower than the bench's 100 ns conn pulse allows, so its edge count slipped. The row fails on such a figure rather than passing. The line is to be sized at these extremes with the phase calibration, and the bench's pulse with it.
+
 Delay line too fast at ff_hot
    With delay stages of two inverters at L = 2 um the 16 taps spanned 52.9 ns at ff_hot, 0.85 of a clock, against at least one clock (``signoff sim signoff/mitdrop.toml phase --corner ff_hot``). The stage devices went to L = 2.4 um, which gives 1.17 clocks at ff_hot, 1.55 at tt and 2.32 at ss_cold.
 

@@ -23,7 +23,7 @@ The six leaves are xschem schematics in `xschem/`, the core that joins them is `
 
 ## Results
 
-Every figure below is from the CI run (`.ci/run` on a clean clone, 2026-12-22), which runs `signoff run` on each configuration in `signoff/`, unless another command is named. That run had not ended when these figures were taken: the step bench at ss_cold, the supply bench, the node bench and the two configurations of the drawn blocks were still running, so their rows give the figures of the runs named in them. The DAC and the stack are drawn, so every bench of `signoff/mitdrop.toml` simulates their extracted netlists (capacitance only) with the other leaves as schematics with estimated wire loads. Limits are the specification's, and node_supply is the project's own row for the node's share of the line-regulation budget.
+Every figure below is from the CI run (`.ci/run` on a clean clone, 2026-12-22), which runs `signoff run` on each configuration in `signoff/`, unless another command is named. That run was stopped after about 80 minutes, before it ended: the step bench at ss_cold had reached its time limit, the supply and node benches were still running and the two configurations of the drawn blocks had not started, so those rows give the figures of the runs named in them. The DAC and the stack are drawn, so every bench of `signoff/mitdrop.toml` simulates their extracted netlists (capacitance only) with the other leaves as schematics with estimated wire loads. Limits are the specification's, and node_supply is the project's own row for the node's share of the line-regulation budget.
 
 | row | figure | view | limit | status |
 |---|---|---|---|---|
