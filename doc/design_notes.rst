@@ -240,3 +240,9 @@ Tests leaked a temporary folder into each other
 
 Bench vectors moved bit as set fell
    The first DAC vectors changed bit in the gap between set and share, on the same edge where set fell. The local decode (set and bit for the high switch, set and not bit for the low one) then glitched, and in one mismatch sample of thirty at tt it pulled C1 from 1.8 V to 1.57 V at code 511, which read as a DNL of 29.5 LSB. The vectors now move bit only in the gap after share, as the sequencer does, and a test checks that bit never moves at an edge of set. The DAC relies on this rule, which the logic bench also checks.
+
+Switch edges of VDD swing moved the node's start
+   A common shift of the node's start moves the ratio by about 0.147% per millivolt, so charge that a switch edge of VDD swing puts on the node counts even where it is the same for the three codes. In node-bench runs at tt (27 C, select 4, role 0, schematic netlists, reltol 1e-5, 100 ns, abstol 1e-15, vntol 1e-9, chgtol 1e-18), the conn nfet of W = 16 um shifted every start by +4.9 mV between 1.62 and 1.98 V (about +0.72% of ratio), and the enable edge of the PMOS legs (gate from vdd to vss over a well on node) took 6.27 mV from the node at 1.62 V and 7.98 mV at 1.98 V (about -0.2%). With the conn nfet at W = 16, 8, 4 and 2 um (L = 0.25 um) the node bench gave 2.02, 0.17, 0.88 and 1.51 %/V. The 0.17 %/V at 8 um is a cancellation of the two edges, which depends on how many PMOS legs the select enables. With conn at 4 um and the leg gate inverters of legs 0 to 4 moved to a fixed 1.8 V supply (a study netlist, not a circuit), the figure was 0.15 %/V, and the drop at leg enable was 7.07 mV at 1.62 V against 7.13 mV at 1.98 V. A dummy PMOS of the switch's size with the opposite gate edge made the drop the same at both supplies (1.41 mV) but gave 0.53 %/V. None of these was run at ss_cold or ff_hot, and the DAC's rows were not run with a smaller conn switch, so the circuit is unchanged. The next attempt gives the PMOS leg switches a gate swing that does not follow VDD (or a half-size dummy) and a conn nfet of 4/0.25, and runs the node bench at all three corners.
+
+The extracted stack sets the cost of every bench
+   signoff extracts one device a gate finger, so the stack's 128 units of three W = 0.5 um devices in two positions became 784 devices, and a whole-circuit deck had 5865 circuit equations. 300 us of the step bench at tt cost 154 CPU-s on the extracted stack and 25 CPU-s with the stack's schematic (1925 equations), with the other blocks the same. The node bench carries six stacks a deck. Drawing each leg's two positions as a few wide fingers, and keeping the one-clock step of the step benches, is the planned way back into the CI budget. The cross bench's code runs can also end at their crossing (ngspice `stop when` with two conditions): one run at code 512, ss_cold, 0 C, 1.62 V, select 7, took 46 CPU-s with steps of 0.65 us and 30 CPU-s with 2.6 us, and the crossings differed by 0.037% (2155.23 and 2154.43 us), which is more than the 0.03% step between codes at ss and 0 C, so the finer step stays.
