@@ -45,18 +45,20 @@ foreach name $listed {
     }
 }
 
-# one discharge; returns the crossing time, or an empty string when the node never crosses
+# one discharge, which ends where the node falls through the threshold; returns the crossing
+# time, or an empty string when the node never crosses within the window
 set cpu 0.0
 set runs 0
-proc discharge {name code select supply moved window} {
+proc discharge {name code select supply moved window step} {
     global folder header netlist start cpu runs divider
     set deck [file join $folder $name.sp]
     set data [file join $folder $name.txt]
     set log [file join $folder $name.log]
     set times [file join $folder $name.cpu]
     file delete -force $data $times
+    set halt [expr {$start eq "dac" ? "v(vth)" : [format %.6f [expr {$divider * $supply}]]}]
     set chan [open $deck w]
-    puts $chan [cross::deck "cross $name" $header $netlist $code $select $window $data $moved $start]
+    puts $chan [cross::deck "cross $name" $header $netlist $code $select $window $data $moved $start {} $step $halt]
     close $chan
 
     # ngspice drops model check files in its working folder
@@ -79,73 +81,63 @@ proc discharge {name code select supply moved window} {
     }
     set table [cross::read_table $data]
     set last [lindex [dict get $table time] end]
-    if {$last < 0.999 * $window} {
-        error "$deck stopped at $last s of $window s, see $log"
-    }
     if {$start eq "dac"} {
         set status [catch {cross::crossing_time $table $supply} time]
     } else {
         set status [catch {cross::crossing_time $table $supply {v(charge) fall} [expr {$divider * $supply}]} time]
     }
     if {$status} {
+        if {$last < 0.999 * $window} {
+            error "$deck stopped at $last s of $window s without a crossing, see $log"
+        }
         puts stderr "$name: $time"
         return {}
     }
     return $time
 }
 
-# window for an expected crossing time; the step limit is a fixed fraction of it
+# window for an expected crossing time
 proc window {expected} {
     set conn [dict get [cross::sequence 512] conn_time]
-    return [expr {$conn + max(20e-6, 2.5 * $expected)}]
+    return [expr {$conn + max(20e-6, 4.0 * $expected)}]
 }
 
-# select search at 1.8 V and 35 C: the widest select first, on a short window, then the
-# select that the 2x width steps put nearest the target, and its neighbour near a halfway point
+# select at 1.8 V and 35 C from one discharge at the widest select, scaled by the legs'
+# binary widths, as a production test sets it from one raw count
 set moved {".temp 35" ".param vdd=1.8"}
-set widest [discharge select7 512 7 1.8 $moved [window 200e-6]]
+set widest [discharge select7 512 7 1.8 $moved [window 200e-6] [expr {200e-6 / 1600}]]
 if {$widest eq {}} {
     error "select 7 gave no crossing at 1.8 V and 35 C within [format %.0f [expr {[window 200e-6] * 1e6}]] us"
 }
-set times [dict create 7 $widest]
 set select [cross::predicted_select 7 $widest $target]
-if {$select != 7} {
-    set guess [expr {$widest * (1 << (7 - $select))}]
-    set time [discharge select$select 512 $select 1.8 $moved [window $guess]]
-    if {$time eq {}} {
-        error "select $select gave no crossing at 1.8 V and 35 C"
-    }
-    dict set times $select $time
-}
-set ratio [expr {log([dict get $times $select] / $target) / log(2.0)}]
-set neighbour [expr {$select + ($ratio > 0 ? 1 : -1)}]
-if {abs($ratio) > 0.4 && $neighbour >= 0 && $neighbour <= 7 && ![dict exists $times $neighbour]} {
-    set guess [expr {[dict get $times $select] * pow(2.0, $select - $neighbour)}]
-    set time [discharge select$neighbour 512 $neighbour 1.8 $moved [window $guess]]
-    if {$time ne {}} {
-        dict set times $neighbour $time
-    }
-}
-set select [cross::nearest_select $times $target]
-puts stderr "$corner: select $select, [format %.1f [expr {[dict get $times $select] * 1e6}]] us at 1.8 V and 35 C"
+set predicted [expr {$widest * (1 << (7 - $select))}]
+puts stderr "$corner: select $select, [format %.1f [expr {$predicted * 1e6}]] us predicted at 1.8 V and 35 C"
 
-# forced codes at the point's supply and temperature; a probe at code 512 sets the window,
-# which grows until the node crosses
+# the unit's current at the threshold rises about 13x from 0 to 35 C and 9x from 35 to 70 C
+# (make unit); the estimate only sets the time step, about 1/1600 of the crossing
 set temperature [setting SIGNOFF_TEMP]
-set expected [expr {[dict get $times $select] * ($temperature < 35 ? 25 : 1)}]
-set probe {}
-while {$probe eq {}} {
+set expected [expr {$predicted * ($temperature < 35 ? 13.0 : $temperature > 35 ? 1 / 9.0 : 1.0)}]
+
+# code 512 first, on a window that grows until the node crosses; every code then runs at
+# the same step, so that the step's error is common to the eight crossings
+set t512 {}
+while {$t512 eq {}} {
+    set step [expr {$expected / 1600}]
     set span [expr {min($stop, [window $expected])}]
-    set probe [discharge probe512 512 $select $vdd {} $span]
-    if {$probe eq {} && $span >= $stop} {
+    set t512 [discharge code512 512 $select $vdd {} $span $step]
+    if {$t512 eq {} && $span >= $stop} {
         error "code 512: the node did not cross vth within [format %.1f [expr {$stop * 1e6}]] us"
     }
-    set expected [expr {$expected * 8}]
+    set expected [expr {$expected * 4}]
 }
-set span [window [expr {0.6 * $probe}]]
+set span [window [expr {0.4 * $t512}]]
 set crossings {}
 foreach code $codes {
-    set time [discharge code$code $code $select $vdd {} $span]
+    if {$code == 512} {
+        set time $t512
+    } else {
+        set time [discharge code$code $code $select $vdd {} $span $step]
+    }
     if {$time eq {}} {
         error "code $code: the node did not cross vth within [format %.1f [expr {$span * 1e6}]] us"
     }
@@ -155,4 +147,5 @@ foreach code $codes {
 puts stderr "$corner: $runs ngspice runs, cpu [format %.1f $cpu] s"
 
 puts "rising_steps = [cross::rising_steps $crossings]"
-puts "t512_us = [format %.3f [expr {[lindex $crossings end] * 1e6}]]"
+puts "t512_us = [format %.3f [expr {$t512 * 1e6}]]"
+puts "cpu_s = [format %.1f $cpu]"

@@ -129,8 +129,10 @@ proc circuit {name supply vdd code swap select} {
     return [join $lines "\n"]
 }
 
-proc run_deck {name supplies_used body stop step vectors} {
-    global folder header netlist reltol options
+# ends: the signals whose fall through half supply ends the run once the legs run; a
+# bench-only flag that no device sees tells when every one has fallen
+proc run_deck {name supplies_used body stop step vectors {ends {}}} {
+    global folder header netlist reltol options legs_delay
     set deck [file join $folder $name.sp]
     set data [file join $folder $name.txt]
     set log [file join $folder $name.log]
@@ -140,7 +142,16 @@ proc run_deck {name supplies_used body stop step vectors} {
     foreach {supply vdd} $supplies_used {
         lappend lines "v$supply $supply 0 $vdd"
     }
-    lappend lines "" $body "" ".control" "set num_threads=1" "save [join $vectors { }]" \
+    set halt {}
+    if {[llength $ends]} {
+        set armed [expr {[conn_time] + $legs_delay * $::node::clock + 1e-6}]
+        set fallen [lmap {signal vdd} $ends {string cat "(" $signal " < " [expr {$vdd / 2.0}] " ? 1 : 0)"}]
+        append body "\nbarmed armed 0 v = time > [format %.6e $armed] ? 1 : 0" \
+            "\nbfallen fallen 0 v = [join $fallen { * }]"
+        set halt "stop when v(armed) gt 0.5 when v(fallen) gt 0.5"
+        lappend vectors v(fallen)
+    }
+    lappend lines "" $body "" ".control" "set num_threads=1" "save [join $vectors { }]" $halt \
         "tran $step [format %.4e $stop] 0 $step" "set wr_singlescale" "set wr_vecnames" \
         "wrdata $data [join $vectors { }]" "quit" ".endc" ".end"
     set chan [open $deck w]
@@ -154,7 +165,8 @@ proc run_deck {name supplies_used body stop step vectors} {
     }
     set table [cross::read_table $data]
     set last [lindex [dict get $table time] end]
-    if {$last < 0.999 * $stop} {
+    set halted [expr {[llength $ends] && [lindex [dict get $table v(fallen)] end] > 0.5}]
+    if {$last < 0.999 * $stop && !$halted} {
         error "$deck stopped at $last s of $stop s, see $log"
     }
     return $table
@@ -171,7 +183,7 @@ if {$fixed ne "none"} {
     # a short window first, the long one only where the crossing is slow
     foreach probe_stop {500e-6 4e-3} {
         set probe [run_deck probe [list mid $vdd_mid] [circuit probe mid $vdd_mid $r_mid 0 7] $probe_stop 200e-9 \
-            {v(node_probe) v(vth_probe)}]
+            {v(node_probe) v(vth_probe)} [expr {$loads eq "no_detector" ? {} : [list v(det_probe) $vdd_mid]}]]
         set times [dict get $probe time]
         if {![catch {node::falling_crossing $times [dict get $probe v(node_probe)] [dict get $probe v(vth_probe)] \
             [conn_time]} crossing]} {
@@ -226,7 +238,13 @@ foreach {supply vdd} $supplies {
     if {$detector && $supply eq "low"} {
         lappend vectors v(xdet_s0_1.tail)
     }
-    set table [run_deck node_$supply $supplies $body $stop $max_step $vectors]
+    set ends {}
+    if {$detector} {
+        foreach {name local code swap} $jobs {
+            lappend ends v(det_$local) $vdd
+        }
+    }
+    set table [run_deck node_$supply $supplies $body $stop $max_step $vectors $ends]
     set times [dict get $table time]
 
     # starts after conn, crossings and detector delay

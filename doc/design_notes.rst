@@ -246,3 +246,12 @@ Switch edges of VDD swing moved the node's start
 
 The extracted stack sets the cost of every bench
    signoff extracts one device a gate finger, so the stack's 128 units of three W = 0.5 um devices in two positions became 784 devices, and a whole-circuit deck had 5865 circuit equations. 300 us of the step bench at tt cost 154 CPU-s on the extracted stack and 25 CPU-s with the stack's schematic (1925 equations), with the other blocks the same. The node bench carries six stacks a deck. Drawing each leg's two positions as a few wide fingers, and keeping the one-clock step of the step benches, is the planned way back into the CI budget. The cross bench's code runs can also end at their crossing (ngspice `stop when` with two conditions): one run at code 512, ss_cold, 0 C, 1.62 V, select 7, took 46 CPU-s with steps of 0.65 us and 30 CPU-s with 2.6 us, and the crossings differed by 0.037% (2155.23 and 2154.43 us), which is more than the 0.03% step between codes at ss and 0 C, so the finer step stays.
+
+A coarser step stopped the step bench at its first discharge
+   A trial of the step bench with a maximum step of 0.5 us and a short save list, meant to cut its cost, ended at tt right after the first conn: the stop on v(finished) fired early and the crossing measure fell outside the record. The cause was not found, and the change was not kept, so the step benches keep the one-clock step.
+
+The cross bench's crossings moved with the step size
+   At the default abstol (1 pA) and vntol (1 uV) the cross bench at ss_cold, 0 C and 1.62 V (schematic, select 6) crossed at 3514.26 and 3517.18 us for codes 480 and 512 with steps of 1.3 us, and at 3532.50 and 3554.81 us with steps of 0.33 us, so the step between the two codes changed from 2.9 to 22.3 us. With abstol at 1e-15 A, vntol at 1 nV and chgtol at 1e-18 C the two step sizes agreed within 0.001% (3513.49 and 3515.63 us against 3513.52 and 3515.66 us), and reltol 1e-3 then held the step between adjacent codes within 2% of reltol 1e-5 (2.101 against 2.144 us when cold, 30.8 against 31.0 ns at ff_hot, 70 C and 1.98 V), at about 40% of the CPU time. The cross bench now runs at these settings, ends each run at the crossing, and runs the eight codes at one step of about 1/1600 of the expected crossing, so that the step's error is common to all of them.
+
+The step at ss_cold is too long to simulate
+   At ss_cold the stack at its widest select crosses after about 43,000 clocks, so a group of twelve discharges needs about 520,000 clocks, each of them at least one analog time point, because the counter sees det only at analog points. The extracted stack had done 5 of 13 discharges after 67 CPU-minutes. The step bench now ends after its select discharge when the step would take more than 200,000 clocks, and says so, and step_corners stays undecided at ss_cold.

@@ -94,6 +94,11 @@ proc stepmeas::by_code {codes values} {
 
 # figures of one step from a run log's values; suffix picks one circuit of several
 proc stepmeas::step {values {suffix ""}} {
+    if {[dict exists $values step_clock_limit$suffix]} {
+        set estimate [lindex [dict get $values step_clock_estimate$suffix] 0]
+        set limit [lindex [dict get $values step_clock_limit$suffix] 0]
+        error "the step was not simulated: it needs about $estimate clocks, over the bench's limit of $limit"
+    }
     foreach name {count code} {
         if {![dict exists $values $name$suffix]} {
             error "no $name$suffix lines in the run log"

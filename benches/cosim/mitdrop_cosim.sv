@@ -23,6 +23,8 @@ module mitdrop_cosim #(
     int group_value = 0;
     int start_ns = 2000;
     int target_count = 0;
+    int clock_limit = 0;
+    longint clock_estimate;
     bit probing = 1'b0;
     int probe_count;
 
@@ -46,6 +48,7 @@ module mitdrop_cosim #(
         void'($value$plusargs({"group_log2", NAME, "=%d"}, group_value));
         void'($value$plusargs("start_ns=%d", start_ns));
         void'($value$plusargs("target_count=%d", target_count));
+        void'($value$plusargs("clock_limit=%d", clock_limit));
         r          = 10'(r_value);
         sel        = 3'(sel_value);
         group_log2 = 3'(group_value);
@@ -82,15 +85,25 @@ module mitdrop_cosim #(
             repeat (20) @(negedge clk);
         end
         $display("sel%s = %0d", NAME, sel);
-        @(negedge clk) start = 1'b1;
-        @(negedge clk) start = 1'b0;
-        @(posedge done);
-        @(negedge clk);
-        $display("n1%s = %0d", NAME, n1);
-        $display("n2%s = %0d", NAME, n2);
-        $display("n3%s = %0d", NAME, n3);
-        $display("step_overflow%s = %0d", NAME, overflow);
-        $display("step_no_crossing%s = %0d", NAME, no_crossing);
+
+        // twelve discharges a group at the chosen select, each with about 200 clocks of
+        // conversion; a step longer than the limit is not simulated
+        clock_estimate = 64'(12) * (64'(1) << group_value) *
+                         (64'(probe_count) * (64'(1) << (7 - sel)) + 64'(200));
+        if (target_count > 0 && clock_limit > 0 && clock_estimate > clock_limit) begin
+            $display("step_clock_estimate%s = %0d", NAME, clock_estimate);
+            $display("step_clock_limit%s = %0d", NAME, clock_limit);
+        end else begin
+            @(negedge clk) start = 1'b1;
+            @(negedge clk) start = 1'b0;
+            @(posedge done);
+            @(negedge clk);
+            $display("n1%s = %0d", NAME, n1);
+            $display("n2%s = %0d", NAME, n2);
+            $display("n3%s = %0d", NAME, n3);
+            $display("step_overflow%s = %0d", NAME, overflow);
+            $display("step_no_crossing%s = %0d", NAME, no_crossing);
+        end
         finished = 1'b1;
     end
 

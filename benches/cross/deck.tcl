@@ -50,7 +50,7 @@ proc cross::sequence {code} {
 # bias and divider load it) or plate (the stack alone on kit MIM units, precharged through a kit
 # nfet, with a kit pfet of the detector pair's size as its load)
 proc cross::deck {title header netlist code select stop data {moved {}} {start dac}
-        {vectors {}}} {
+        {vectors {}} {step {}} {halt {}}} {
     if {$start ni {dac plate}} {
         error "unknown start: $start"
     }
@@ -62,7 +62,11 @@ proc cross::deck {title header netlist code select stop data {moved {}} {start d
     foreach line $moved {
         lappend lines $line
     }
-    lappend lines ".option gmin=1e-15 reltol=1e-5" ".include \"$netlist\"" "" "vsup vdd 0 {vdd}" \
+    # the node falls by well under 1 mV/us near the threshold, so the default abstol and vntol
+    # would move the crossing by up to 1% with the step size; with them tight, reltol 1e-3
+    # holds the step between adjacent codes within 2% of reltol 1e-5
+    lappend lines ".option gmin=1e-15 reltol=1e-3 abstol=1e-15 vntol=1e-9 chgtol=1e-18" \
+        ".include \"$netlist\"" "" "vsup vdd 0 {vdd}" \
         "xstack vdd 0 node clr [join [lmap i {0 1 2 3 4 5 6 7} {string cat leg_en $i}]] mitdrop_stack"
 
     if {$start eq "dac"} {
@@ -101,10 +105,20 @@ proc cross::deck {title header netlist code select stop data {moved {}} {start d
         lappend lines "vleg_en$i leg_en${i}_source 0 $source" "rleg_en$i leg_en${i}_source leg_en$i 1k"
     }
 
-    # reltol 1e-5 and steps of 1/4000 of the window hold the crossing time to about 0.01%,
-    # below the smallest step between codes (about 0.03% at ss and 0 C)
-    set step [format %.3e [expr {$stop / 4000.0}]]
-    lappend lines "" ".control" "set num_threads=1" "save $vectors" \
+    # halt: the run ends at the first point below this threshold (a vector or volts) once the
+    # node is discharging; armed is a bench-only flag that no device sees
+    set control [list "" ".control" "set num_threads=1" "save $vectors"]
+    if {$halt ne {}} {
+        set armed [expr {$start eq "dac" ? [lindex [dict get $sequence run] end 0] : [dict get $sequence conn_time]}]
+        lappend lines "" "barmed armed 0 v = time > [format %.6e $armed] ? 1 : 0"
+        lappend control "stop when v(armed) gt 0.5 when v(node) lt $halt"
+    }
+
+    if {$step eq {}} {
+        set step [expr {$stop / 4000.0}]
+    }
+    set step [format %.3e $step]
+    lappend lines {*}$control \
         "tran $step [format %.4e $stop] 0 $step" \
         "set wr_singlescale" "set wr_vecnames" \
         "wrdata $data $vectors" "quit" ".endc" ".end"
