@@ -52,7 +52,7 @@ Dummy switch leaked into vdis when hot
    The dummy of the set-high switch on vdis had its far end on vdd. Its PMOS, with its gate at vdd, pushed 345 pA into vdis at tt and 35 C and 2.3 nA at 70 C, against a stack current of a few nA at ff_hot, so selects 1 and 2 never crossed at ff_hot in the cross bench. The dummy's far end is now on vss.
 
 Coarse steps made a false DNL
-   With a maximum step of 500 ns the dac bench gave 1.07 LSB at code 512 in one of thirty mismatch samples (sample 20, ratio error 0.29% where the others lay within 0.08%). The step that crossed the opening of the share switch moved 1.15 mV from C1 to vdis, which no charge in the circuit accounts for. The same sample with a maximum step of 20 ns gave no such jump (0.90018 V at code 512 against 0.90137 V), so the bench now runs with 20 ns steps.
+   With a maximum step of 500 ns the dac bench gave 1.07 LSB at code 512 in one of thirty mismatch samples (sample 20, ratio error 0.29% where the others lay within 0.08%). The step that crossed the opening of the share switch moved 1.15 mV from C1 to vdis, which no charge in the circuit accounts for. The same sample with a maximum step of 20 ns gave no such jump (0.90018 V at code 512 against 0.90137 V). The deck as committed prints every 20 ns with a maximum step of 1 us, and its points are set by the switch edges (about 29 an edge, 95% of its 40656 points at tt). Thirty seeds at each corner with a true 20 ns maximum step gave the same worst DNL within 0.013 LSB (0.5847, 0.5671 and 0.6262 LSB against 0.5821, 0.5660 and 0.6301 LSB at tt, ss_cold and ff_hot) and showed no such jump, so the deck keeps its setting. The XSPICE sources cut trtol to 1, and ``set xtrtol=7`` halved the run's CPU time but moved the worst DNL by 0.053 LSB at tt, so it is not used.
 
 Phase taps
 ----------
