@@ -33,6 +33,9 @@ Leg switches moved the ratio with the supply
 The cross bench lost its CPU figure and its stack-alone flag
    The cross bench summed its CPU time with expr on a string of the form user+sys, which stopped the run, and its flag for the stack alone did not match the one its configuration passes. Both were fixed before the cross bench was run on the real detector, bias and divider.
 
+Wider stack fingers left the narrowest size band
+   To cut the extracted stack's 784 devices, wider fingers were characterised with the unit bench (geometry list extended by W = 1.5, 3 and 6 um at L = 0.15 um, gmin 1e-15). Every pfet_01v8 finger wider than 0.55 um leaves the model's narrowest size band at L = 0.15 um. A unit of one 1.5 um finger carried 44.4 pA at 0.18 V (tt, 35 C) against 118.8 pA for three 0.5 um fingers, and its code-512 span from 0 C, 1.62 V to 70 C, 1.98 V was 255x, 489x and 123x at tt, ss and ff against 122x, 241x and 65x, and 147 units would be needed at ss. Units of 3 and 6 um fingers were worse still (306x and 405x at tt). Two 0.5 um fingers a unit kept the span but carried 79.2 pA, so select 7 at ss needed 93 of the 128 units. That stack drew and passed its own DRC, LVS and bench, with 528 stack devices against 784, and the step bench at tt took 698 CPU-s against 888 (ngspice's analysis time), but its discharges were 1.43 times longer at the same select, and the long end of cross_512 at ss, 0 C and 1.62 V came to 3337 us against the limit of 4000 us. Three 0.5 um fingers a unit stay, and the cost is cut in the benches instead. ngspice exits 0 after the BSIM4 fatal "Vsat at current temperature is not positive", so only the log shows it. A sweep of single fingers of 0.5 to 6 um, mult 1 and 4, at tt, ss and ff from 0 to 70 C in 5 C steps printed no such fatal.
+
 DAC
 ---
 

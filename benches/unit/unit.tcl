@@ -8,7 +8,7 @@ set folder [file normalize [expr {[llength $argv] > 0 ? [lindex $argv 0] : "buil
 
 # chosen unit first, then the geometries it was compared with
 set geometries {
-    {0.15 0.5} {0.15 0.42} {0.15 1} {0.15 2} {0.15 8}
+    {0.15 0.5} {0.15 0.42} {0.15 1} {0.15 1.5} {0.15 2} {0.15 3} {0.15 6} {0.15 8}
     {0.18 0.5} {0.18 1} {0.25 1} {0.5 1} {1 1} {2 1} {2 8}
 }
 set corners {tt ss ff}
