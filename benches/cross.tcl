@@ -119,10 +119,11 @@ set temperature [setting SIGNOFF_TEMP]
 set expected [expr {$predicted * ($temperature < 35 ? 13.0 : $temperature > 35 ? 1 / 9.0 : 1.0)}]
 
 # code 512 first, on a window that grows until the node crosses; every code then runs at
-# the same step, so that the step's error is common to the eight crossings
+# the same step, so that the step's error is common to the eight crossings; steps of 6 and
+# 50 ns gave the same steps between codes within 1% at ff_hot, 70 C and 1.98 V
 set t512 {}
 while {$t512 eq {}} {
-    set step [expr {$expected / 1600}]
+    set step [expr {max(50e-9, $expected / 1600)}]
     set span [expr {min($stop, [window $expected])}]
     set t512 [discharge code512 512 $select $vdd {} $span $step]
     if {$t512 eq {} && $span >= $stop} {

@@ -51,6 +51,26 @@ foreach name {mitdrop_dac mitdrop_stack mitdrop_detector mitdrop_bias mitdrop_di
     }
 }
 
+# work limit: the stack's device instances summed over every circuit of the bench; the
+# extracted stack has one instance a finger, and one set of decks at tt took more than an
+# hour of CPU on it, so such a netlist is refused rather than left to time out
+set device_limit [setting NODE_DEVICE_LIMIT 4000]
+set stack_devices 0
+set inside 0
+foreach line [split $cells "\n"] {
+    if {[regexp -nocase {^\.subckt\s+mitdrop_stack\s} $line]} {
+        set inside 1
+    } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+        break
+    } elseif {$inside && [regexp -nocase {^[xm]} $line]} {
+        incr stack_devices
+    }
+}
+set circuits [expr {1 + 6 + 2 * 3 * [llength $roles]}]
+if {$stack_devices * $circuits > $device_limit} {
+    error "the node bench was not run: its $circuits circuits hold [expr {$stack_devices * $circuits}] stack device instances ($stack_devices a stack), over its limit of $device_limit"
+}
+
 if {$temperature >= 50} {
     set r_of {low 484 mid 436 high 396}
 } else {
@@ -149,7 +169,9 @@ proc run_deck {name supplies_used body stop step vectors {ends {}}} {
         append body "\nbarmed armed 0 v = time > [format %.6e $armed] ? 1 : 0" \
             "\nbfallen fallen 0 v = [join $fallen { * }]"
         set halt "stop when v(armed) gt 0.5 when v(fallen) gt 0.5"
-        lappend vectors v(fallen)
+
+        # a stop condition reads only saved vectors
+        lappend vectors v(armed) v(fallen)
     }
     lappend lines "" $body "" ".control" "set num_threads=1" "save [join $vectors { }]" $halt \
         "tran $step [format %.4e $stop] 0 $step" "set wr_singlescale" "set wr_vecnames" \

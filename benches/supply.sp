@@ -13,9 +13,9 @@ alogic [ det_d_low det_d_high ]
 .model logic d_cosim simulation="ivlng" irreversible=1 delay=200n
 + sim_args=["$ROOT/build/cosim/mitdrop_cosim_pair.vvp" "+r_low=464" "+r_high=380" "+sel_low=4" "+sel_high=4"]
 
-* picoampere and nanovolt tolerances keep the crossings within 0.01% of reltol 1e-5; the
+* femtoampere and nanovolt tolerances keep the crossings within 0.01% of reltol 1e-5; the
 * one-clock step sets the points, so a tighter reltol would only slow the run
-.option abstol=1e-15 vntol=1e-9 chgtol=1e-18
+.option abstol=1e-15 vntol=1e-9
 
 vdd_low vdd_low 0 {0.9*vdd}
 vdd_high vdd_high 0 {1.1*vdd}

@@ -254,7 +254,10 @@ A coarser step stopped the step bench at its first discharge
    A trial of the step bench with a maximum step of 0.5 us and a short save list, meant to cut its cost, ended at tt right after the first conn: the stop on v(finished) fired early and the crossing measure fell outside the record. The cause was not found, and the change was not kept, so the step benches keep the one-clock step.
 
 The cross bench's crossings moved with the step size
-   At the default abstol (1 pA) and vntol (1 uV) the cross bench at ss_cold, 0 C and 1.62 V (schematic, select 6) crossed at 3514.26 and 3517.18 us for codes 480 and 512 with steps of 1.3 us, and at 3532.50 and 3554.81 us with steps of 0.33 us, so the step between the two codes changed from 2.9 to 22.3 us. With abstol at 1e-15 A, vntol at 1 nV and chgtol at 1e-18 C the two step sizes agreed within 0.001% (3513.49 and 3515.63 us against 3513.52 and 3515.66 us), and reltol 1e-3 then held the step between adjacent codes within 2% of reltol 1e-5 (2.101 against 2.144 us when cold, 30.8 against 31.0 ns at ff_hot, 70 C and 1.98 V), at about 40% of the CPU time. The cross bench now runs at these settings, ends each run at the crossing, and runs the eight codes at one step of about 1/1600 of the expected crossing, so that the step's error is common to all of them.
+   At the default abstol (1 pA) and vntol (1 uV) the cross bench at ss_cold, 0 C and 1.62 V (schematic, select 6) crossed at 3514.26 and 3517.18 us for codes 480 and 512 with steps of 1.3 us, and at 3532.50 and 3554.81 us with steps of 0.33 us, so the step between the two codes changed from 2.9 to 22.3 us. With abstol at 1e-15 A, vntol at 1 nV and chgtol at 1e-18 C the two step sizes agreed within 0.001% (3513.49 and 3515.63 us against 3513.52 and 3515.66 us). The step between the two codes was then 2.144 us at reltol 1e-5, 2.134 us at reltol 1e-4 and 2.101 us at reltol 1e-3. At reltol 1e-3 it still moved by up to 30% with vntol (1.67 to 2.42 us for vntol from 1e-7 to 1e-8 V), and on the extracted stack it was 3.21 us with chgtol 1e-18 C and 4.15 us with the default chgtol, which needs half the time points in the DAC's conversion (1031 against 2880 at ff_hot, 70 C). At ff_hot, 70 C and 1.98 V the steps between codes 448, 480 and 512 agreed within 1% for maximum steps of 6, 25 and 50 ns. The cross bench runs at reltol 1e-3, abstol 1e-15 A, vntol 1 nV and the default chgtol, with a step of 1/1600 of the expected crossing and at least 50 ns, common to the eight codes. Its rising-step count is therefore a sign test that resolves the smallest step at ss_cold and 0 C (2 to 4 us) to about 1 us, and t512 to about 0.1%. Each run ends at its crossing. ngspice's stop condition reads only saved vectors, so a first version that did not save the flag it tested never stopped and ran every window to its end.
 
 The step at ss_cold is too long to simulate
    At ss_cold the stack at its widest select crosses after about 43,000 clocks, so a group of twelve discharges needs about 520,000 clocks, each of them at least one analog time point, because the counter sees det only at analog points. The extracted stack had done 5 of 13 discharges after 67 CPU-minutes. The step bench now ends after its select discharge when the step would take more than 200,000 clocks, and says so, and step_corners stays undecided at ss_cold.
+
+The node bench on the extracted stack takes hours
+   The node bench holds 19 circuits (the probe, r, 3r/4 and r/2 in both roles at 1.62 and 1.98 V, and role 0 with the scaled codes at 1.8 V), each with its own stack. On the extracted stack (873 device instances, one a finger) its probe alone took 3 CPU-minutes at tt, and its first deck of six circuits had not finished after 21 CPU-minutes. The bench now refuses a netlist whose stacks hold more than 4000 device instances in all (the schematic stack has 95), and node_supply stays undecided on the extracted stack. Its figures come from the schematic netlists.

@@ -230,15 +230,17 @@ test deck-5 {a halted dac run stops below vth once the legs run, at the given st
     list [regexp -line {^barmed armed 0 v = time > 1\.206250e-05 \? 1 : 0$} $deck] \
         [regexp -line {^stop when v\(armed\) gt 0\.5 when v\(node\) lt v\(vth\)$} $deck] \
         [regexp -line {^tran 5\.000e-07 1\.0000e-03 0 5\.000e-07$} $deck] \
-        [regexp -line {^\.option .*vntol=1e-9} $deck]
-} -result {1 1 1 1}
+        [regexp -line {^\.option .*vntol=1e-9} $deck] \
+        [regexp -line {^save v\(node\) v\(vth\) v\(conn\) v\(armed\)$} $deck]
+} -result {1 1 1 1 1}
 
 test deck-6 {a halted stack-alone run arms when the node is released, at a level in volts} -body {
     set deck [cross::deck "cross test" header.spice cells.spice 512 4 1e-3 data.txt {} plate {} {} 0.18]
     list [regexp -line {^barmed armed 0 v = time > 1\.106250e-05 \? 1 : 0$} $deck] \
         [regexp -line {^stop when v\(armed\) gt 0\.5 when v\(node\) lt 0\.18$} $deck] \
-        [regexp -line {^tran 2\.500e-07 1\.0000e-03 0 2\.500e-07$} $deck]
-} -result {1 1 1}
+        [regexp -line {^tran 2\.500e-07 1\.0000e-03 0 2\.500e-07$} $deck] \
+        [regexp -line {^save v\(node\) v\(charge\) v\(armed\)$} $deck]
+} -result {1 1 1 1}
 
 test deck-7 {without a halt the run has no stop and no flag} -body {
     set deck [cross::deck "cross test" header.spice cells.spice 512 4 1e-3 data.txt]

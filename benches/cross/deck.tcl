@@ -63,9 +63,8 @@ proc cross::deck {title header netlist code select stop data {moved {}} {start d
         lappend lines $line
     }
     # the node falls by well under 1 mV/us near the threshold, so the default abstol and vntol
-    # would move the crossing by up to 1% with the step size; with them tight, reltol 1e-3
-    # holds the step between adjacent codes within 2% of reltol 1e-5
-    lappend lines ".option gmin=1e-15 reltol=1e-3 abstol=1e-15 vntol=1e-9 chgtol=1e-18" \
+    # would move the crossing by up to 1% with the step size
+    lappend lines ".option gmin=1e-15 reltol=1e-3 abstol=1e-15 vntol=1e-9" \
         ".include \"$netlist\"" "" "vsup vdd 0 {vdd}" \
         "xstack vdd 0 node clr [join [lmap i {0 1 2 3 4 5 6 7} {string cat leg_en $i}]] mitdrop_stack"
 
@@ -107,12 +106,19 @@ proc cross::deck {title header netlist code select stop data {moved {}} {start d
 
     # halt: the run ends at the first point below this threshold (a vector or volts) once the
     # node is discharging; armed is a bench-only flag that no device sees
-    set control [list "" ".control" "set num_threads=1" "save $vectors"]
+    # a stop condition reads only saved vectors, so armed and the threshold are saved too
+    set saved $vectors
+    set halting {}
     if {$halt ne {}} {
         set armed [expr {$start eq "dac" ? [lindex [dict get $sequence run] end 0] : [dict get $sequence conn_time]}]
         lappend lines "" "barmed armed 0 v = time > [format %.6e $armed] ? 1 : 0"
-        lappend control "stop when v(armed) gt 0.5 when v(node) lt $halt"
+        lappend saved v(armed)
+        if {![string is double -strict $halt] && $halt ni $saved} {
+            lappend saved $halt
+        }
+        set halting [list "stop when v(armed) gt 0.5 when v(node) lt $halt"]
     }
+    set control [list "" ".control" "set num_threads=1" "save [join $saved { }]" {*}$halting]
 
     if {$step eq {}} {
         set step [expr {$stop / 4000.0}]
