@@ -17,7 +17,7 @@ vdd vdd 0 {vdd}
 xdac vdd 0 rst set bit share swap conn node mitdrop_dac
 
 * next stage: the stack cleared with legs 0 to 3 on, and the detector on the node
-xstack vdd 0 node vdd vdd vdd vdd vdd 0 0 0 0 mitdrop_stack
+xstack vdd 0 node vdd vdd vdd vdd vdd 0 0 0 0 pbias mitdrop_stack
 xdetector vdd 0 node vth pbias det mitdrop_detector
 xdivider vdd 0 vth mitdrop_divider
 xbias vdd 0 pbias mitdrop_bias

@@ -5,7 +5,7 @@ source [file join $here .. measure node.tcl]
 # r at each supply so that r times vdd is the same 712.8 mV (hot corners 784 mV) and every
 # code is a multiple of 4; the mid supply takes the nearest multiple of 4
 set supplies {low 1.62 mid 1.8 high 1.98}
-set target_count 3200
+set target_count 1600
 set edge 1e-9
 
 proc setting {name {default {}}} {
@@ -121,7 +121,7 @@ proc circuit {name supply vdd code swap select} {
     set dac_level [expr {$loads eq "fixed_dac" ? 1.8 : $vdd}]
     set lines [list "* $name: code $code, swap $swap, $vdd V" \
         "xdac_$name $dac_supply 0 rst_$name set_$name bit_$name share_$name swap_$name conn_$name node_$name mitdrop_dac" \
-        "xstack_$name $supply 0 node_$name clr_$name [join [lmap i {0 1 2 3 4 5 6 7} {string cat leg${i}_$name}]] mitdrop_stack" \
+        "xstack_$name $supply 0 node_$name clr_$name [join [lmap i {0 1 2 3 4 5 6 7} {string cat leg${i}_$name}]] pbias_$name mitdrop_stack" \
         "xdiv_$name $supply 0 vth_$name mitdrop_divider" \
         "xbias_$name $supply 0 pbias_$name mitdrop_bias"]
     if {$loads eq "fixed_vth"} {

@@ -3,15 +3,16 @@ mitdrop whole circuit over one step at 1.62 V and at 1.98 V
 .include $ROOT/spice/mitdrop_core.spice
 .include $ROOT/benches/step_circuit.inc
 
-* one die at both ends of the supply range: the same select, and r at each supply so that
-* r times vdd agrees within one lsb (464 x 1.62 V and 380 x 1.98 V, 0.7 mV apart)
+* one die at both ends of the supply range: the same select (5, crossings near 140 and 90 us
+* at tt), and r at each supply so that r times vdd agrees within one lsb (464 x 1.62 V and
+* 380 x 1.98 V, 0.7 mV apart)
 alogic [ det_d_low det_d_high ]
 + [ rst_d_low set_d_low bit_d_low share_d_low swap_d_low clr_d_low conn_d_low ph3_d_low ph2_d_low ph1_d_low ph0_d_low
 + leg7_d_low leg6_d_low leg5_d_low leg4_d_low leg3_d_low leg2_d_low leg1_d_low leg0_d_low finished_d_low
 + rst_d_high set_d_high bit_d_high share_d_high swap_d_high clr_d_high conn_d_high ph3_d_high ph2_d_high ph1_d_high ph0_d_high
 + leg7_d_high leg6_d_high leg5_d_high leg4_d_high leg3_d_high leg2_d_high leg1_d_high leg0_d_high finished_d_high ] logic
 .model logic d_cosim simulation="ivlng" irreversible=1 delay=200n
-+ sim_args=["$ROOT/build/cosim/mitdrop_cosim_pair.vvp" "+r_low=464" "+r_high=380" "+sel_low=4" "+sel_high=4"]
++ sim_args=["$ROOT/build/cosim/mitdrop_cosim_pair.vvp" "+r_low=464" "+r_high=380" "+sel_low=5" "+sel_high=5"]
 
 * femtoampere and nanovolt tolerances keep the crossings within 0.01% of reltol 1e-5; the
 * one-clock step sets the points, so a tighter reltol would only slow the run

@@ -3,7 +3,7 @@ set switch_sizes {
     set_high {pfet 1.0 0.25}
     set_low {nfet 1.0 1.0}
     reset {nfet 1.0 1.0}
-    conn_n {nfet 16 0.25}
+    conn_n {nfet 4 0.25}
     conn_p none
     share_n {nfet_lvt 2.0 1.0}
     share_p {pfet 16 0.25 1 5}

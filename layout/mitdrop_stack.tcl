@@ -8,12 +8,15 @@ set gate_width 0.42
 set gate_pwidth 0.84
 set clear_width 0.42
 set clear_length 0.5
-set switch_widths {0.42 0.42 0.84 1.68 3.36 6.72 13.44 26.88}
-set switch_finger 1.68
-set switch_kinds {pfet pfet pfet pfet pfet nfet nfet nfet}
+set rail_width 1.0
+set rail_length 4.0
+set diode_width 4.0
+set diode_length 1.0
+set diode_fingers 4
+set rail_cap_side 20
 
 set cell mitdrop_stack
-set ports {vdd vss node clr leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6 leg_en7}
+set ports {vdd vss node clr leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6 leg_en7 pbias}
 
 snap internal
 load $cell -silent
@@ -181,19 +184,14 @@ proc block {fingers x top source_strap drain_strap {gate_strap {}}} {
 
 # one leg from the top: its switch in a well on node, the upper devices in a well on
 # leg, the lower devices in a well on mid
-proc leg_column {units index x bottom} {
+proc leg_column {units x bottom} {
     global unit_devices row_fingers
-    set kind [lindex $::switch_kinds $index]
     set fingers [expr {$units * $unit_devices}]
     lassign [device pfet $::unit_width $::unit_length [expr {min($fingers, $row_fingers)}]] - - - - ring
     lassign $ring rx ry
     set pitch [expr {2 * $ry + 1.0}]
-    set blocks [list $fingers $fingers]
-    set nets {leg mid vss}
-    if {$kind eq "pfet"} {
-        set blocks [linsert $blocks 0 $units]
-        lappend nets node leg_off
-    }
+    set blocks [list $units $fingers $fingers]
+    set nets {leg mid vss node leg_off}
     set top $bottom
     foreach count $blocks {
         set rows [expr {($count + $row_fingers - 1) / $row_fingers}]
@@ -207,18 +205,16 @@ proc leg_column {units index x bottom} {
     }
     set y $top
     dict with straps {
-        if {$kind eq "pfet"} {
-            set y [block $units $x $y $node $leg $leg_off]
-        }
+        set y [block $units $x $y $node $leg $leg_off]
         set y [block $fingers $x $y $leg $mid]
         set y [block $fingers $x $y $mid $vss]
     }
     return [list $straps [expr {$strap_x - 0.4}] $top]
 }
 
-set upper_tracks {node vss vdd leg mid clear nand leg_off clr_b}
-set lower_tracks {leg_en clear clr_b clr}
-set global_nets {node vss vdd clr_b clr}
+set upper_tracks {node vss vdd leg mid clear nand leg_off clr_b vg vgd}
+set lower_tracks {leg_en clear clr_b clr pbias vg vgd}
+set global_nets {node vss vdd clr_b clr pbias vg}
 
 proc track_key {net index} {
     if {$net in $::global_nets} {
@@ -240,21 +236,27 @@ proc track_y {side net} {
     return [expr {$lower_y - 0.7 * [lsearch $::lower_tracks $net]}]
 }
 
-# a row of single-finger devices below the channel: drains and sources rise to the
-# upper tracks, gates fall to the lower ones
+# a row of devices below the channel: drains and sources rise to the upper tracks,
+# gates fall to the lower ones
 proc control {devices index x y} {
-    set previous nfet
-    set well {}
+    set previous {nfet vss}
+    set wells {}
     foreach device $devices {
-        lassign $device kind width length left right gate fingers
+        lassign $device kind width length left right gate fingers body
         if {$fingers eq {}} {
             set fingers 1
         }
+        if {$body eq {}} {
+            set body [expr {$kind eq "nfet" ? "vss" : "vdd"}]
+        }
         lassign [device $kind [expr {$width / $fingers}] $length $fingers] name stripes top bottom ring
         lassign $ring rx ry
-        if {$kind ne $previous} {
-            set x [expr {$x + 1.0}]
-            set previous $kind
+
+        # n-wells on different nets need 1.27 um between them
+        if {[list $kind $body] ne $previous} {
+            set x [expr {$x + ($kind eq "pfet" && [lindex $previous 0] eq "pfet" ? 1.4 : 1.0)}]
+            set previous [list $kind $body]
+            set start_well 1
         }
         set xc [expr {$x + $rx + 0.3}]
         place $name $xc $y
@@ -268,7 +270,6 @@ proc control {devices index x y} {
             connect upper $net $index $sx
             incr count
         }
-        set body [expr {$kind eq "nfet" ? "vss" : "vdd"}]
         set tx [expr {$xc - $rx}]
         tie $tx [expr {$y + $ry}]
         stub $tx [expr {$y + $ry}] [track_y upper $body] 0.19
@@ -301,12 +302,19 @@ proc control {devices index x y} {
         stub $gx $gy [track_y lower $gate] 0.19
         connect lower $gate $index $gx
         if {$kind eq "pfet"} {
-            lappend well [list [expr {$xc - $rx - 0.27}] [expr {$y - $ry - 0.27}] [expr {$xc + $rx + 0.27}] [expr {$y + $ry + 0.27}]]
+            set outline [list [expr {$xc - $rx - 0.27}] [expr {$y - $ry - 0.27}] [expr {$xc + $rx + 0.27}] [expr {$y + $ry + 0.27}]]
+            if {$start_well} {
+                lappend wells $outline
+            } else {
+                lassign [lindex $wells end] x1 y1 - y2
+                lset wells end [list $x1 [expr {min($y1, [lindex $outline 1])}] [lindex $outline 2] [expr {max($y2, [lindex $outline 3])}]]
+            }
+            set start_well 0
         }
         set x [expr {$xc + $rx + 0.3}]
     }
-    if {$well ne {}} {
-        paint_rect nwell [lindex $well 0 0] [lindex $well 0 1] [lindex $well end 2] [lindex $well end 3]
+    foreach well $wells {
+        paint_rect nwell {*}$well
     }
     return $x
 }
@@ -324,30 +332,22 @@ proc link {net index x} {
 set global [list \
     [list nfet $clear_width $clear_length node vss clr] \
     [list nfet $gate_width 0.15 clr_b vss clr] \
-    [list pfet $gate_pwidth 0.15 clr_b vdd clr]]
+    [list nfet $diode_width $diode_length vg vgd vg $diode_fingers] \
+    [list nfet $diode_width $diode_length vgd vss vgd $diode_fingers] \
+    [list pfet $gate_pwidth 0.15 clr_b vdd clr] \
+    [list pfet $rail_width $rail_length vg vdd pbias]]
 
 proc leg_controls {index} {
-    global clear_width clear_length gate_width gate_pwidth switch_kinds switch_widths switch_finger
-    set kind [lindex $switch_kinds $index]
-    set devices [list \
+    global clear_width clear_length gate_width gate_pwidth
+    return [list \
         [list nfet $clear_width $clear_length leg vss clear] \
         [list nfet $clear_width $clear_length mid vss clear] \
         [list nfet $gate_width 0.15 clear nand leg_en] \
-        [list nfet $gate_width 0.15 nand vss clr_b]]
-    if {$kind eq "nfet"} {
-        set width [lindex $switch_widths $index]
-        set fingers [expr {int(ceil($width / $switch_finger - 1e-6))}]
-        lappend devices [list nfet $width 0.15 node leg leg_en $fingers]
-    } else {
-        lappend devices [list nfet $gate_width 0.15 leg_off vss leg_en]
-    }
-    lappend devices \
+        [list nfet $gate_width 0.15 nand vss clr_b] \
+        [list nfet $gate_width 0.15 leg_off vss leg_en] \
         [list pfet $gate_pwidth 0.15 clear vdd leg_en] \
-        [list pfet $gate_pwidth 0.15 clear vdd clr_b]
-    if {$kind eq "pfet"} {
-        lappend devices [list pfet $gate_pwidth 0.15 leg_off vdd leg_en]
-    }
-    return $devices
+        [list pfet $gate_pwidth 0.15 clear vdd clr_b] \
+        [list pfet $gate_pwidth 0.15 leg_off vg leg_en 1 vg]]
 }
 
 # the channel opens to fit the tallest control device
@@ -368,16 +368,18 @@ set lower_y [expr {$device_y - $tallest - 0.7}]
 
 set right [control $global global 0.5 $device_y]
 link clr_b global [expr {$right + 0.3}]
+link vg global [expr {$right + 0.9}]
+link vgd global [expr {$right + 1.5}]
 
 # legs, each a column over its control row
 set x 0.0
-set global_width 10.0
+set global_width [expr {max(10.0, $right + 2.5)}]
 set columns {}
 set index 0
 foreach units $leg_units {
     lassign [device pfet $unit_width $unit_length [expr {min($units * $unit_devices, $row_fingers)}]] - - - - ring
     set column_x [expr {$global_width + $x + [lindex $ring 0] + 0.6}]
-    lassign [leg_column $units $index $column_x 0.0] straps right top
+    lassign [leg_column $units $column_x 0.0] straps right top
     lappend columns [list $straps $top]
     set control_right [control [leg_controls $index] $index [expr {$global_width + $x}] $device_y]
     link clear $index [expr {$control_right + 0.3}]
@@ -397,13 +399,60 @@ foreach column $columns {
     incr index
 }
 
+# rail capacitor left of the first leg, 1.34 um above the channel's metal3: the bottom
+# plate reaches the vss track through its own metal4 contact, the top plate the vg track
+set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+    w $rail_cap_side l $rail_cap_side nx 1 ny 1]
+load $name
+save $name
+set chan [open $name.mag r]
+set text [read $chan]
+close $chan
+load $cell
+set layer {}
+set plate {}
+foreach line [split $text \n] {
+    if {[regexp {^<< (\S+) >>} $line -> layer]} {
+        continue
+    }
+    if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+        set box [lmap value [list $x1 $y1 $x2 $y2] {expr {$value / 200.0}}]
+        if {$layer eq "metal3"} {
+            lappend plate {*}$box
+        } elseif {$layer eq "mimcapcontact"} {
+            set top_plate $box
+        } elseif {$layer eq "via3"} {
+            set bottom_contact $box
+        }
+    }
+}
+set plate_right [::tcl::mathfunc::max {*}[lmap {a b c d} $plate {set c}]]
+set plate_bottom [::tcl::mathfunc::min {*}[lmap {a b c d} $plate {set b}]]
+set cap_x [expr {$global_width - 1.0 - $plate_right}]
+set cap_y [expr {1.0 - $plate_bottom}]
+place $name $cap_x $cap_y
+
+lassign $top_plate x1 y1 x2 y2
+set top_x [expr {$cap_x + ($x1 + $x2) / 2}]
+set top_y [expr {$cap_y + ($y1 + $y2) / 2}]
+lassign $bottom_contact x1 y1 x2 y2
+set bottom_x [expr {$cap_x + ($x1 + $x2) / 2}]
+set bottom_y [expr {$cap_y + ($y1 + $y2) / 2}]
+foreach {net strap_x strap_y} [list vg $top_x $top_y vss $bottom_x $bottom_y] {
+    set y [track_y upper $net]
+    paint_rect m4 [expr {$strap_x - 0.2}] [expr {$y - 0.2}] [expr {$strap_x + 0.2}] $strap_y
+    connect upper $net global $strap_x via3
+}
+
 # tracks
 foreach key [array names connections] {
     lassign [split $key ,] side name
     regexp {^([a-z_]+?)(global|[0-9]*)$} $name -> net
     set y [track_y $side $net]
     set points [lsort -real -index 0 $connections($key)]
-    paint_rect m3 [expr {[lindex $points 0 0] - 0.3}] [expr {$y - 0.17}] [expr {[lindex $points end 0] + 0.3}] [expr {$y + 0.17}]
+    set start [expr {[lindex $points 0 0] - 0.3}]
+    set end [expr {max([lindex $points end 0] + 0.3, $start + 0.9)}]
+    paint_rect m3 $start [expr {$y - 0.17}] $end [expr {$y + 0.17}]
     foreach point $points {
         lassign $point x via
         square $via $x $y [expr {$via eq "via2" ? 0.14 : 0.16}]
@@ -415,9 +464,9 @@ foreach port $ports {
     if {[regexp {^leg_en([0-9])$} $port -> index]} {
         set points [lsort -real -index 0 $connections(lower,leg_en$index)]
         set y [track_y lower leg_en]
-    } elseif {$port eq "clr"} {
-        set points [lsort -real -index 0 $connections(lower,clr)]
-        set y [track_y lower clr]
+    } elseif {$port in {clr pbias}} {
+        set points [lsort -real -index 0 $connections(lower,$port)]
+        set y [track_y lower $port]
     } else {
         set points [lsort -real -index 0 $connections(upper,$port)]
         set y [track_y upper $port]

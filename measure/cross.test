@@ -247,4 +247,14 @@ test deck-7 {without a halt the run has no stop and no flag} -body {
     list [regexp {stop when} $deck] [regexp {armed} $deck]
 } -result {0 0}
 
+test deck-8 {the stack takes pbias, from the real bias or from a kit mirror unit when alone} -body {
+    set dac [cross::deck "cross test" header.spice cells.spice 512 4 1e-3 data.txt]
+    set plate [cross::deck "cross test" header.spice cells.spice 512 4 1e-3 data.txt {} plate]
+    list [regexp -line {^xstack vdd 0 node clr leg_en0 .* leg_en7 pbias mitdrop_stack$} $dac] \
+        [regexp -line {^xbias vdd 0 pbias mitdrop_bias$} $dac] [regexp {xbiasp} $dac] \
+        [regexp -line {^xstack vdd 0 node clr leg_en0 .* leg_en7 pbias mitdrop_stack$} $plate] \
+        [regexp -line {^xbiasp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 } $plate] \
+        [llength [regexp -all -inline -line {^xbiasr\d .*res_high_po} $plate]]
+} -result {1 1 0 1 1 3}
+
 cleanupTests

@@ -28,7 +28,7 @@ xdleg7 vdd vss leg_en7 leg_en7_i mitdrop_core_drive
 xphase vdd vss conn_i phase0_i phase1_i phase2_i phase3_i conn_d mitdrop_phase
 xdac vdd vss rst_i set_i bit_i share_i swap_i conn_d node mitdrop_dac
 xstack vdd vss node clr_i leg_en0_i leg_en1_i leg_en2_i leg_en3_i leg_en4_i leg_en5_i
-+ leg_en6_i leg_en7_i mitdrop_stack
++ leg_en6_i leg_en7_i pbias mitdrop_stack
 xdiv vdd vss vth mitdrop_divider
 xbias vdd vss pbias mitdrop_bias
 xdet vdd vss node vth pbias det mitdrop_detector

@@ -911,13 +911,13 @@ C {devices/lab_pin.sym} 320 0 0 0 {name=l219 lab=rs}
 C {devices/lab_pin.sym} 360 0 0 1 {name=l220 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MNtcn1
 L=0.25
-W=16
+W=4
 nf=1
 mult=1
-ad=4.64
-pd=32.58
-as=4.64
-ps=32.58
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -979,13 +979,13 @@ C {devices/lab_pin.sym} 1920 0 0 0 {name=l239 lab=rs}
 C {devices/lab_pin.sym} 1960 0 0 1 {name=l240 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2260 0 0 0 {name=MNtcn2
 L=0.25
-W=16
+W=4
 nf=1
 mult=1
-ad=4.64
-pd=32.58
-as=4.64
-ps=32.58
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -1031,5 +1031,5 @@ C {devices/lab_pin.sym} 3240 0 0 1 {name=l256 lab=vdd}
 T {set-high pfet 1/0.25: 7 kOhm at ss, 0 C, 1.62 V; L of 0.25 keeps its off leakage at 0.3 to 1.1 pA at ff and 70 C, where L = 0.15 leaks 0.5 to 30 nA} -300 80 0 0 0.2 0.2 {}
 T {set-low and reset nfet 1/1: under 1 pA off at ff and 70 C, 4.4 kOhm at ss, 0 C} -300 110 0 0 0.2 0.2 {}
 T {share: lvt nfet 2/1 carries mid-rail at ss, 0 C, 1.62 V, where regular devices are off; pfet 16/0.25 takes the top; lvt pfets leak 60 nA/um at ff and 70 C, so none is used} -300 140 0 0 0.2 0.2 {}
-T {conn: nfet 16/0.25, 0.17 mV at 300 nA and 0.7 V at tt and 1.62 V; a pfet with its well on the plate passes nothing at 0.7 V and adds a junction to the plate, so none is used} -300 170 0 0 0.2 0.2 {}
+T {conn: nfet 4/0.25, 0.75 mV at 300 nA and 0.7 V at tt and 1.62 V; it cuts the supply-dependent channel charge it puts on the node to a quarter of that of 16/0.25, which moved the node's start with VDD; 2 um overshoots and 8 um leaves too much. A pfet with its well on the plate passes nothing at 0.7 V and adds a junction to the plate, so none is used} -300 170 0 0 0.2 0.2 {}
 T {both plates see the same devices in either role} -300 200 0 0 0.2 0.2 {}

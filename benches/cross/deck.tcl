@@ -46,6 +46,15 @@ proc cross::sequence {code} {
         plate_clr $plate_clr charge $charge run $run conn_time [expr {177 * $clock}]]
 }
 
+# pbias for the stack alone: one unit of the bias mirror from kit devices, about 0.23 uA at 1.8 V
+proc cross::kit_bias {} {
+    return [list \
+        "xbiasp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
+        "xbiasr1 pbias bias1 0 sky130_fd_pr__res_high_po w=0.35 l=280 mult=1 m=1" \
+        "xbiasr2 bias1 bias2 0 sky130_fd_pr__res_high_po w=0.35 l=280 mult=1 m=1" \
+        "xbiasr3 bias2 0 0 sky130_fd_pr__res_high_po w=0.35 l=280 mult=1 m=1"]
+}
+
 # one discharge deck; start is dac (the DAC sets the node through its conn switch, the detector,
 # bias and divider load it) or plate (the stack alone on kit MIM units, precharged through a kit
 # nfet, with a kit pfet of the detector pair's size as its load)
@@ -66,7 +75,7 @@ proc cross::deck {title header netlist code select stop data {moved {}} {start d
     # would move the crossing by up to 1% with the step size
     lappend lines ".option gmin=1e-15 reltol=1e-3 abstol=1e-15 vntol=1e-9" \
         ".include \"$netlist\"" "" "vsup vdd 0 {vdd}" \
-        "xstack vdd 0 node clr [join [lmap i {0 1 2 3 4 5 6 7} {string cat leg_en $i}]] mitdrop_stack"
+        "xstack vdd 0 node clr [join [lmap i {0 1 2 3 4 5 6 7} {string cat leg_en $i}]] pbias mitdrop_stack"
 
     if {$start eq "dac"} {
         lappend lines "xdac vdd 0 rst set bit share swap conn node mitdrop_dac" \
@@ -80,7 +89,7 @@ proc cross::deck {title header netlist code select stop data {moved {}} {start d
         foreach part {a b c d} {
             lappend lines "xplate$part node 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1"
         }
-        lappend lines \
+        lappend lines {*}[cross::kit_bias] \
             "xload vdd node vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58" \
             "vstart start 0 {$code/1024*vdd}" \
             "xcharge node charge start 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58" ""

@@ -1,5 +1,6 @@
 set here [file dirname [info script]]
 source [file join $here .. .. measure crossing.tcl]
+source [file join $here .. cross deck.tcl]
 
 set root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set library [file join $root sky130A libs.tech combined sky130.lib.spice]
@@ -58,7 +59,8 @@ proc deck {title process temperature passives select supply top stop step data} 
     set lines [concat [list $title] [models $process $passives] [list ".temp $temperature"]]
     lappend lines ".param vdd=$supply" \
         ".option gmin=1e-15 reltol=1e-5" ".include \"$netlist\"" "" "vsup vdd 0 {vdd}" \
-        "xstack vdd 0 node clr [join [lmap i {0 1 2 3 4 5 6 7} {string cat leg_en $i}]] mitdrop_stack"
+        "xstack vdd 0 node clr [join [lmap i {0 1 2 3 4 5 6 7} {string cat leg_en $i}]] pbias mitdrop_stack" \
+        {*}[cross::kit_bias]
     foreach part {a b c d} {
         lappend lines "xc$part node 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 mf=1 m=1"
     }
