@@ -149,8 +149,10 @@ proc circuit {name supply vdd code swap select} {
     return [join $lines "\n"]
 }
 
-# ends: the signals whose fall through half supply ends the run once the legs run; a
-# bench-only flag that no device sees tells when every one has fallen
+# ends: for each circuit its detector output, node, threshold and supply; the run ends once
+# the legs run and every node is below its threshold with its detector fallen through half
+# supply (a bench-only flag that no device sees), since det can fall a little before the node
+# crosses
 proc run_deck {name supplies_used body stop step vectors {ends {}}} {
     global folder header netlist reltol options legs_delay
     set deck [file join $folder $name.sp]
@@ -165,7 +167,9 @@ proc run_deck {name supplies_used body stop step vectors {ends {}}} {
     set halt {}
     if {[llength $ends]} {
         set armed [expr {[conn_time] + $legs_delay * $::node::clock + 1e-6}]
-        set fallen [lmap {signal vdd} $ends {string cat "(" $signal " < " [expr {$vdd / 2.0}] " ? 1 : 0)"}]
+        set fallen [lmap {signal node threshold vdd} $ends {
+            string cat "(" $signal " < " [expr {$vdd / 2.0}] " ? 1 : 0) * (" $node " < " $threshold " ? 1 : 0)"
+        }]
         append body "\nbarmed armed 0 v = time > [format %.6e $armed] ? 1 : 0" \
             "\nbfallen fallen 0 v = [join $fallen { * }]"
         set halt "stop when v(armed) gt 0.5 when v(fallen) gt 0.5"
@@ -205,7 +209,7 @@ if {$fixed ne "none"} {
     # a short window first, the long one only where the crossing is slow
     foreach probe_stop {500e-6 4e-3} {
         set probe [run_deck probe [list mid $vdd_mid] [circuit probe mid $vdd_mid $r_mid 0 7] $probe_stop 200e-9 \
-            {v(node_probe) v(vth_probe)} [expr {$loads eq "no_detector" ? {} : [list v(det_probe) $vdd_mid]}]]
+            {v(node_probe) v(vth_probe)} [expr {$loads eq "no_detector" ? {} : [list v(det_probe) v(node_probe) v(vth_probe) $vdd_mid]}]]
         set times [dict get $probe time]
         if {![catch {node::falling_crossing $times [dict get $probe v(node_probe)] [dict get $probe v(vth_probe)] \
             [conn_time]} crossing]} {
@@ -263,7 +267,7 @@ foreach {supply vdd} $supplies {
     set ends {}
     if {$detector} {
         foreach {name local code swap} $jobs {
-            lappend ends v(det_$local) $vdd
+            lappend ends v(det_$local) v(node_$local) v(vth_$local) $vdd
         }
     }
     set table [run_deck node_$supply $supplies $body $stop $max_step $vectors $ends]
