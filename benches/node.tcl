@@ -5,7 +5,7 @@ source [file join $here .. measure node.tcl]
 # r at each supply so that r times vdd is the same 712.8 mV (hot corners 784 mV) and every
 # code is a multiple of 4; the mid supply takes the nearest multiple of 4
 set supplies {low 1.62 mid 1.8 high 1.98}
-set target_count 1600
+set target_count 3200
 set edge 1e-9
 
 proc setting {name {default {}}} {

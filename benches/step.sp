@@ -4,12 +4,12 @@ mitdrop whole circuit over one search step
 .include $ROOT/benches/step_circuit.inc
 
 * logic with its own 16 MHz clock; a first discharge at the widest select picks the select
-* that puts the crossing between 100 and 200 us, and a step of more than 200000 clocks
-* (12.5 ms, about five times the longest at typical) is not simulated, which bounds the run time
+* that puts the crossing between 200 and 400 us, and a step of more than 200000 clocks
+* (12.5 ms, about three times the longest at typical) is not simulated, which bounds the run time
 alogic [ det_d ] [ rst_d set_d bit_d share_d swap_d clr_d conn_d ph3_d ph2_d ph1_d ph0_d
 + leg7_d leg6_d leg5_d leg4_d leg3_d leg2_d leg1_d leg0_d finished_d ] logic
 .model logic d_cosim simulation="ivlng" irreversible=1 delay=200n
-+ sim_args=["$ROOT/build/cosim/mitdrop_cosim.vvp" "+r=380" "+group_log2=0" "+target_count=1600" "+clock_limit=200000"]
++ sim_args=["$ROOT/build/cosim/mitdrop_cosim.vvp" "+r=380" "+group_log2=0" "+target_count=3200" "+clock_limit=200000"]
 
 vdd vdd 0 {vdd}
 xdut vdd det_d rst_d set_d bit_d share_d swap_d clr_d conn_d ph3_d ph2_d ph1_d ph0_d

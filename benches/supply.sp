@@ -14,9 +14,9 @@ alogic [ det_d_low det_d_high ]
 .model logic d_cosim simulation="ivlng" irreversible=1 delay=200n
 + sim_args=["$ROOT/build/cosim/mitdrop_cosim_pair.vvp" "+r_low=464" "+r_high=380" "+sel_low=5" "+sel_high=5"]
 
-* femtoampere and nanovolt tolerances keep the crossings within 0.01% of reltol 1e-5; the
-* one-clock step sets the points, so a tighter reltol would only slow the run
-.option abstol=1e-15 vntol=1e-9
+* default tolerances as in the step bench: at femtoampere and nanovolt tolerances the two
+* circuits had done three discharges in 25 CPU-minutes, so the node bench carries the
+* converged ratio and this bench the counts
 
 vdd_low vdd_low 0 {0.9*vdd}
 vdd_high vdd_high 0 {1.1*vdd}

@@ -10,7 +10,7 @@ A discharge starts with 16 clocks of reset, in which both DAC capacitors are gro
 
 A step is a group of four repeats (j = 0 to 3) of three discharges at m1 = r, m2 = floor((3r + j)/4) and m3 = floor((2r + j)/4), so that the codes of a group sum to exactly 4r, 3r and 2r. Each repeat takes the next phase tap. The counts are summed in 26-bit accumulators N1, N2 and N3, and the step's ratio is (N1 - N2)/(N1 - N3).
 
-The stack width is 2^sel units, where leg k of the stack is enabled while k <= sel and the discharge runs. Legs 0 to 4 connect through a pfet whose gate is driven to vss, and legs 5 to 7 through an nfet whose gate is driven to vdd, so that the legs in use when cold and the legs left off when hot load the node the same at every supply. The select is set per die at 1.8 V and 35 C so that the crossing at code 512 lies nearest 125 us. A unit is three pfet_01v8 of W = 0.5 um and L = 0.15 um in parallel, in series with three more, each group in its own n-well with its body on its own source. The threshold is vdd/10.
+The stack width is 2^sel units, where leg k of the stack is enabled while k <= sel and the discharge runs. Every leg connects through a pfet switch (W = 0.5 um a unit, its n-well on the node) whose gate inverter runs on a local rail vg of about 1.1 V, made from one unit of the bias current and two nfet diodes, so that the switch edges put the same charge on the node at every supply. The select is set per die at 1.8 V and 35 C so that the crossing at code 512 lies nearest 125 us. A unit is three pfet_01v8 of W = 0.5 um and L = 0.15 um in parallel, in series with three more, each group in its own n-well with its body on its own source. The threshold is vdd/10.
 
 Core pins
 ---------

@@ -28,7 +28,7 @@ Multi-finger PMOS stopped the simulator
    pfet_01v8 with W = 4 um and nf = 4 or nf = 8 stops ngspice with the BSIM4 fatal error "Vsat at current temperature is not positive". Ratioed devices are repeated single-finger instances (detector and bias), and the stack legs use the kit device's mult.
 
 Leg switches moved the ratio with the supply
-   The node alone (``make legs``, starts of 0.75, 0.56 and 0.38 V at 1.62 and 1.98 V) showed that the first cut's NMOS leg switch, gate on vdd, has a drop at the top start of 2.5 to 3.7 mV at 1.62 V against 0.4 to 0.9 mV at 1.98 V when hot, which moved the ratio by -0.120% at tt and 70 C and -0.314% at ff and 70 C. A PMOS switch on every leg, gate driven to vss and n-well on node, has a drop that does not depend on VDD (1.7347 and 1.7350 mV), but an off PMOS with its gate on vdd over a well on node moved the ratio by 0.127% at tt, 0.20% at select 1 and 0.163% at ss and 0 C. An lvt NMOS switch cut the hot error to -0.055% but its 127 off units leaked 2.3 nA at ff and 70 C, and a PMOS well switched to vdd when off let vdd leak into the node (-1.8% at tt, select 1). Legs 0 to 4 now have the PMOS switch and legs 5 to 7 keep the NMOS switch, so an enabled leg at the selects that the rule picks is a PMOS one when cold and an off leg is an NMOS one when hot. The ratio change is 0.0000% at tt, 0.0036% at tt and 70 C, -0.0068% at ff and 70 C and 0.0151% at ss and 0 C (``make legs``), and 0.0175%, -0.0068% and -0.0081% at the crossings (``make stack-crossings``).
+   The node alone (``make legs``, starts of 0.75, 0.56 and 0.38 V at 1.62 and 1.98 V) showed that the first cut's NMOS leg switch, gate on vdd, has a drop at the top start of 2.5 to 3.7 mV at 1.62 V against 0.4 to 0.9 mV at 1.98 V when hot, which moved the ratio by -0.120% at tt and 70 C and -0.314% at ff and 70 C. A PMOS switch on every leg, gate driven to vss and n-well on node, has a drop that does not depend on VDD (1.7347 and 1.7350 mV), but an off PMOS with its gate on vdd over a well on node moved the ratio by 0.127% at tt, 0.20% at select 1 and 0.163% at ss and 0 C. An lvt NMOS switch cut the hot error to -0.055% but its 127 off units leaked 2.3 nA at ff and 70 C, and a PMOS well switched to vdd when off let vdd leak into the node (-1.8% at tt, select 1). Legs 0 to 4 now have the PMOS switch and legs 5 to 7 keep the NMOS switch, so an enabled leg at the selects that the rule picks is a PMOS one when cold and an off leg is an NMOS one when hot. The ratio change is 0.0000% at tt, 0.0036% at tt and 70 C, -0.0068% at ff and 70 C and 0.0151% at ss and 0 C (``make legs``), and 0.0175%, -0.0068% and -0.0081% at the crossings (``make stack-crossings``). The node bench later showed that the nfet switches' enable edge moves the ratio at ss_cold, so every leg switch is now a pfet with its gate on a local rail (see "The nfet legs' enable edge dominated at ss_cold").
 
 The cross bench lost its CPU figure and its stack-alone flag
    The cross bench summed its CPU time with expr on a string of the form user+sys, which stopped the run, and its flag for the stack alone did not match the one its configuration passes. Both were fixed before the cross bench was run on the real detector, bias and divider.
@@ -191,7 +191,7 @@ Top plates coupled across the middle channel
    The first routing of the two top plates faced each plate's track to the other plate's inner units and gave 8.2 fF between them. vss guards, a shield and routing with no crossings removed it.
 
 Top plates differed by 4.3 fF
-   The bottom-plate sheet ended 0.4 um past one edge track, the two halves of the switch row were not mirror images, and the C1 and C2 tracks sat at different distances from the devices. With these fixed the extracted wiring is 190.03 fF on C1 and 190.26 fF on C2 (``make layout-plates``).
+   The bottom-plate sheet ended 0.4 um past one edge track, the two halves of the switch row were not mirror images, and the C1 and C2 tracks sat at different distances from the devices. With these fixed the extracted wiring is 190.03 fF on C1 and 190.26 fF on C2 (``make layout-plates``), and 184.844 and 184.730 fF with the conn switches at W = 4 um.
 
 Top plates came out unconnected
    via3 and via4 drawn at their cut size gave no cut in Magic's GDS, which needs at least 0.32 and 1.18 um. They are drawn at those sizes now.
@@ -247,17 +247,20 @@ Bench vectors moved bit as set fell
 Switch edges of VDD swing moved the node's start
    A common shift of the node's start moves the ratio by about 0.147% per millivolt, so charge that a switch edge of VDD swing puts on the node counts even where it is the same for the three codes. In node-bench runs at tt (27 C, select 4, role 0, schematic netlists, reltol 1e-5, 100 ns, abstol 1e-15, vntol 1e-9, chgtol 1e-18), the conn nfet of W = 16 um shifted every start by +4.9 mV between 1.62 and 1.98 V (about +0.72% of ratio), and the enable edge of the PMOS legs (gate from vdd to vss over a well on node) took 6.27 mV from the node at 1.62 V and 7.98 mV at 1.98 V (about -0.2%). With the conn nfet at W = 16, 8, 4 and 2 um (L = 0.25 um) the node bench gave 2.02, 0.17, 0.88 and 1.51 %/V. The 0.17 %/V at 8 um is a cancellation of the two edges, which depends on how many PMOS legs the select enables. With conn at 4 um and the leg gate inverters of legs 0 to 4 moved to a fixed 1.8 V supply (a study netlist, not a circuit), the figure was 0.15 %/V, and the drop at leg enable was 7.07 mV at 1.62 V against 7.13 mV at 1.98 V. A dummy PMOS of the switch's size with the opposite gate edge made the drop the same at both supplies (1.41 mV) but gave 0.53 %/V. None of these was run at ss_cold or ff_hot, and the DAC's rows were not run with a smaller conn switch, so the circuit is unchanged. The next attempt gives the PMOS leg switches a gate swing that does not follow VDD (or a half-size dummy) and a conn nfet of 4/0.25, and runs the node bench at all three corners.
 
+The nfet legs' enable edge dominated at ss_cold (attempt 3)
+   Attempt 3 ran the node bench on study netlists at all three corners (role 0 unless stated, bench defaults, select from the probe: 4, 7 and 0 at tt, ss_cold and ff_hot). The committed circuit gave 6.44 %/V at ss_cold and 0.95 %/V at ff_hot, besides 2.02 %/V at tt. At ss_cold the probe picks select 7, so the nfet switches of legs 5 to 7 turn on with a gate edge of VDD swing, and that edge dominated: a conn nfet of 4 um with the PMOS leg gates on a local rail gave 5.40 %/V there, and with half-size dummies on legs 0 to 4 5.45 %/V (0.111 %/V at tt). With the conn nfets at 4 um and every leg switch a pfet (W = 0.5 um a unit, well on node) whose gate inverter runs on a local rail vg, the figure was 0.137, 0.069 and 0.110 %/V, and with both roles and the probe 0.1373/0.1373, 0.0745/0.0635 and 0.1089/0.1089 %/V at tt, ss_cold and ff_hot, with S of -0.639, -1.009 and -0.860 and a tail headroom of 478, 356 and 562 mV. At reltol 1e-6 and 15 ns steps tt and ff_hot gave 0.1344 and 0.1090 %/V. Conn nfets of 2 and 8 um with the same legs gave 0.442 and 1.116 %/V at tt. The rail vg is two nfet diodes of W = 4 um, L = 1 um fed by one unit of the bias mirror (0.24 uA) and held by a 0.8 pF MIM capacitor: 1.149 and 1.152 V at tt, 1.218 and 1.222 V at ss_cold, 1.060 and 1.064 V at ff_hot (1.62 and 1.98 V), so the switch gates swing by a level that moves 3 to 4 mV over the supply range. All legs off leak 96 pA from a node at 0.72 V at ff_hot (26 pA before), against 5.36 nA of stack current at select 1 at the threshold, and the leakage does not depend on VDD. The 128 switch wells on the node drop it by about 25 mV at enable at ss_cold, the same at both supplies, which moves the ratio itself (0.132 to 0.114 at ss_cold) and so the trimmed value of Vr. The conn drop at 300 nA and 0.7 V is 0.753 mV at 1.62 V and 0.161 mV at 1.98 V (``dac_switch`` bench, tt), which the node bench carries because the stack current flows through conn. The DAC with 4 um conn switches gave, extracted without mismatch, 0.064/0.468, 0.044/0.438 and 0.086/0.492 LSB in the two roles at tt, ss_cold and ff_hot (``signoff run signoff/mitdrop_dac.toml``), and a worst of 0.700 LSB over 30 mismatch seeds at ff_hot (0.63 LSB with 16 um). These changes are in the circuit and both layouts.
+
 The extracted stack sets the cost of every bench
-   signoff extracts one device a gate finger, so the stack's 128 units of three W = 0.5 um devices in two positions became 784 devices, and a whole-circuit deck had 5865 circuit equations. 300 us of the step bench at tt cost 154 CPU-s on the extracted stack and 25 CPU-s with the stack's schematic (1925 equations), with the other blocks the same. The node bench carries six stacks a deck. Drawing each leg's two positions as a few wide fingers, and keeping the one-clock step of the step benches, is the planned way back into the CI budget. The cross bench's code runs can also end at their crossing (ngspice `stop when` with two conditions): one run at code 512, ss_cold, 0 C, 1.62 V, select 7, took 46 CPU-s with steps of 0.65 us and 30 CPU-s with 2.6 us, and the crossings differed by 0.037% (2155.23 and 2154.43 us), which is more than the 0.03% step between codes at ss and 0 C, so the finer step stays.
+   signoff extracts one device a gate finger, so the stack's 128 units of three W = 0.5 um devices in two positions became 784 devices, and a whole-circuit deck had 5865 circuit equations. With the pfet leg switches and the gate rail the extracted stack has 973 devices. 300 us of the step bench at tt cost 154 CPU-s on the extracted stack and 25 CPU-s with the stack's schematic (1925 equations), with the other blocks the same. The node bench carries six stacks a deck. Drawing each leg's two positions as a few wide fingers, and keeping the one-clock step of the step benches, is the planned way back into the CI budget. The cross bench's code runs can also end at their crossing (ngspice `stop when` with two conditions): one run at code 512, ss_cold, 0 C, 1.62 V, select 7, took 46 CPU-s with steps of 0.65 us and 30 CPU-s with 2.6 us, and the crossings differed by 0.037% (2155.23 and 2154.43 us), which is more than the 0.03% step between codes at ss and 0 C, so the finer step stays.
 
 A coarser step stopped the step bench at its first discharge
    A trial of the step bench with a maximum step of 0.5 us and a short save list, meant to cut its cost, ended at tt right after the first conn: the stop on v(finished) fired early and the crossing measure fell outside the record. The cause was not found, and the change was not kept, so the step benches keep the one-clock step.
 
 The cross bench's crossings moved with the step size
-   At the default abstol (1 pA) and vntol (1 uV) the cross bench at ss_cold, 0 C and 1.62 V (schematic, select 6) crossed at 3514.26 and 3517.18 us for codes 480 and 512 with steps of 1.3 us, and at 3532.50 and 3554.81 us with steps of 0.33 us, so the step between the two codes changed from 2.9 to 22.3 us. With abstol at 1e-15 A, vntol at 1 nV and chgtol at 1e-18 C the two step sizes agreed within 0.001% (3513.49 and 3515.63 us against 3513.52 and 3515.66 us). The step between the two codes was then 2.144 us at reltol 1e-5, 2.134 us at reltol 1e-4 and 2.101 us at reltol 1e-3. At reltol 1e-3 it still moved by up to 30% with vntol (1.67 to 2.42 us for vntol from 1e-7 to 1e-8 V), and on the extracted stack it was 3.21 us with chgtol 1e-18 C and 4.15 us with the default chgtol, which needs half the time points in the DAC's conversion (1031 against 2880 at ff_hot, 70 C). At ff_hot, 70 C and 1.98 V the steps between codes 448, 480 and 512 agreed within 1% for maximum steps of 6, 25 and 50 ns. The cross bench runs at reltol 1e-3, abstol 1e-15 A, vntol 1 nV and the default chgtol, with a step of 1/1600 of the expected crossing and at least 50 ns, common to the eight codes. Its rising-step count is therefore a sign test that resolves the smallest step at ss_cold and 0 C (2 to 4 us) to about 1 us, and t512 to about 0.1%. Each run ends at its crossing. ngspice's stop condition reads only saved vectors, so a first version that did not save the flag it tested never stopped and ran every window to its end.
+   At the default abstol (1 pA) and vntol (1 uV) the cross bench at ss_cold, 0 C and 1.62 V (schematic, select 6) crossed at 3514.26 and 3517.18 us for codes 480 and 512 with steps of 1.3 us, and at 3532.50 and 3554.81 us with steps of 0.33 us, so the step between the two codes changed from 2.9 to 22.3 us. With abstol at 1e-15 A, vntol at 1 nV and chgtol at 1e-18 C the two step sizes agreed within 0.001% (3513.49 and 3515.63 us against 3513.52 and 3515.66 us). The step between the two codes was then 2.144 us at reltol 1e-5, 2.134 us at reltol 1e-4 and 2.101 us at reltol 1e-3. At reltol 1e-3 it still moved by up to 30% with vntol (1.67 to 2.42 us for vntol from 1e-7 to 1e-8 V), and on the extracted stack it was 3.21 us with chgtol 1e-18 C and 4.15 us with the default chgtol, which needs half the time points in the DAC's conversion (1031 against 2880 at ff_hot, 70 C). At ff_hot, 70 C and 1.98 V the steps between codes 448, 480 and 512 agreed within 1% for maximum steps of 6, 25 and 50 ns. A first CI run at reltol 1e-3 and the default chgtol found code 512 crossing before code 480 at ff_hot, 0 C and 1.98 V on the extracted blocks (852.22 against 853.30 us, 6 rising steps of 7), and the same two decks on a common window gave the same reversal, while reltol 1e-4 gave 845.06, 847.24 and 848.66 us for codes 448, 480 and 512. The cross bench therefore runs at reltol 1e-4, abstol 1e-15 A, vntol 1 nV and the default chgtol, with a step of 1/1600 of the expected crossing and at least 50 ns. Each run ends at its crossing. ngspice's stop condition reads only saved vectors, so a first version that did not save the flag it tested never stopped and ran every window to its end.
 
 The step at ss_cold is too long to simulate
-   At ss_cold the stack at its widest select crosses after about 43,000 clocks, so a group of twelve discharges needs about 520,000 clocks, each of them at least one analog time point, because the counter sees det only at analog points. The extracted stack had done 5 of 13 discharges after 67 CPU-minutes. The step bench now ends after its select discharge when the step would take more than 200,000 clocks, and says so, and step_corners stays undecided at ss_cold.
+   At ss_cold the stack at its widest select crosses after about 43,000 clocks, so a group of twelve discharges needs about 520,000 clocks, each of them at least one analog time point, because the counter sees det only at analog points. The extracted stack had done 5 of 13 discharges after 67 CPU-minutes. The step bench now ends after its select discharge when the step would take more than 200,000 clocks, and says so, and step_corners stays undecided at ss_cold. A trial that halved the step bench's target count to save CPU time gave a ratio error of 0.51% at tt and 1.017% at ff_hot (n1 - n2 of 338 and 120 counts, four phase taps spanning 0.33 and 0.24 clocks) in the first CI run of the changed circuit, against 0.024% and 0.013% at the full count, so the count quantisation of one group then reaches the limit; the target count stays 3200.
 
 The node bench on the extracted stack takes hours
    The node bench holds 19 circuits (the probe, r, 3r/4 and r/2 in both roles at 1.62 and 1.98 V, and role 0 with the scaled codes at 1.8 V), each with its own stack. On the extracted stack (873 device instances, one a finger) its probe alone took 3 CPU-minutes at tt, and its first deck of six circuits had not finished after 21 CPU-minutes. The bench now refuses a netlist whose stacks hold more than 4000 device instances in all (the schematic stack has 95), and node_supply stays undecided on the extracted stack. Its figures come from the schematic netlists.

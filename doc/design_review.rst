@@ -112,11 +112,11 @@ The first transistor cut was reviewed from its netlists, benches and waveforms, 
      - The budget assumed a sensitivity d ln rho/d ln Vr of about 2.1. The first cut gives 0.6 to 1.0, because the top start is in moderate inversion, so 1.5 %/V leaves the node a ratio change of about 0.12% between 1.62 and 1.98 V.
      - serious
      - The node bench measures S by scaling the starts and converts the ratio change between supplies to %/V, which the node_supply row bounds at 0.35 %/V at every corner. The supply bench prints its change in %/V beside ratio_delta_pct.
-     - node bench (node_supply); supply bench
+     - node bench (node_supply) on the schematic netlists, since the bench refuses the extracted stack; supply bench
    * - R11
      - With the detector on an ideal copy of the node the ratio still moved 0.47% between supplies. A switch in series with the node whose drop at the top start depends on its gate drive makes the node's current depend on VDD.
      - serious
-     - The loads were taken off the node one at a time in the node bench. The leg switches are PMOS devices driven to vss on the legs that are on when cold and NMOS devices on those that are off when hot, the conn switch is a wide NMOS whose drop changes by at most 175 uV, and the largest share, the detector's tail following the node's step at conn, is removed by enabling the legs 16 clocks after conn.
+     - The loads were taken off the node one at a time in the node bench. The largest share, the detector's tail following the node's step at conn, is removed by enabling the legs 16 clocks after conn. The switch edges that swing by VDD came next: every leg switch is now a pfet whose gate inverter runs on a local rail of about 1.1 V, and the conn switches are nfets of W = 4 um, which left 0.137, 0.075 and 0.109 %/V at tt, ss_cold and ff_hot on the schematic netlists.
      - node bench with NODE_LOADS and NODE_LEGS_DELAY set (design notes); make legs; logic bench (legs run)
    * - R12
      - ngspice's default gmin parallels each stack device and adds 32% to a unit's current at the threshold at ss and 0 C.
@@ -127,7 +127,7 @@ The first transistor cut was reviewed from its netlists, benches and waveforms, 
      - At the default tolerance the ratio of runs whose time steps differ moves by up to 2%, against a figure that matters at 0.15%.
      - serious
      - A tolerance study on the node bench chose the setting at which the ratio moves less than 0.02% against the next tighter one.
-     - tolerance study in the design notes; node bench
+     - tolerance study in the design notes; node bench; cross bench at abstol 1e-15 A and vntol 1 nV
    * - R14
      - The cross bench loaded the node with a PMOS stand-in in place of the detector, so the stack curve and t512 were measured under the wrong load.
      - serious

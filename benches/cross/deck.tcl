@@ -72,8 +72,9 @@ proc cross::deck {title header netlist code select stop data {moved {}} {start d
         lappend lines $line
     }
     # the node falls by well under 1 mV/us near the threshold, so the default abstol and vntol
-    # would move the crossing by up to 1% with the step size
-    lappend lines ".option gmin=1e-15 reltol=1e-3 abstol=1e-15 vntol=1e-9" \
+    # would move the crossing by up to 1% with the step size, and reltol 1e-3 reversed codes
+    # 480 and 512 at ff_hot, 0 C and 1.98 V
+    lappend lines ".option gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-9" \
         ".include \"$netlist\"" "" "vsup vdd 0 {vdd}" \
         "xstack vdd 0 node clr [join [lmap i {0 1 2 3 4 5 6 7} {string cat leg_en $i}]] pbias mitdrop_stack"
 
