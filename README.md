@@ -13,13 +13,13 @@ A serial charge-redistribution DAC sets a 2 pF node to a code times VDD/1024. A 
   | input drivers on vdd                                                |    |
   | mitdrop_phase -> conn_d                                             |    |
   | mitdrop_dac  C1 <share> C2, each with its conn switch --> node      |    |
-  | mitdrop_stack on node                              node ---> inp    |    |
+  | mitdrop_stack on node, its gate rail from pbias    node ---> inp    |    |
   | mitdrop_divider  vth -----------------------------------> inm  mitdrop_detector
   | mitdrop_bias  beta multiplier, start-up ---> pbias -----------------^    |
   ----------------------------------------------------------------------------
 ```
 
-The six leaves are xschem schematics in `xschem/`, the core that joins them is `spice/mitdrop_core.spice`, and the logic is in `rtl/`. C1 and C2 trade roles on alternate groups (swap), and the logic enables the stack's legs 16 clocks after conn, so that the node holds its start while the detector follows it. The DAC and the stack are drawn in Magic by `layout/mitdrop_dac.tcl` and `layout/mitdrop_stack.tcl`, and each has a configuration of its own (`signoff/mitdrop_dac.toml`, `signoff/mitdrop_stack.toml`). The search controller, the test mode and the real-number model are not built yet. They are listed in `signoff/pending`.
+The six leaves are xschem schematics in `xschem/`, the core that joins them is `spice/mitdrop_core.spice`, and the logic is in `rtl/`. C1 and C2 trade roles on alternate groups (swap), and the logic enables the stack's legs 16 clocks after conn, so that the node holds its start while the detector follows it. Every leg of the stack connects through a pfet switch whose gate inverter runs on a local rail of about 1.1 V (two nfet diodes fed by one unit of the bias current), and each DAC capacitor joins the node through an nfet of W = 4 um, so that no switch edge that reaches the node swings by VDD. The DAC and the stack are drawn in Magic by `layout/mitdrop_dac.tcl` and `layout/mitdrop_stack.tcl`, and each has a configuration of its own (`signoff/mitdrop_dac.toml`, `signoff/mitdrop_stack.toml`). The search controller, the test mode and the real-number model are not built yet. They are listed in `signoff/pending`.
 
 ## Results
 
