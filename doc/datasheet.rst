@@ -123,7 +123,7 @@ Logic of a step
 Figures
 -------
 
-The figures are from the CI run of 2026-12-22 on a clean clone (``signoff run signoff/mitdrop.toml``), in which the DAC and the stack are extracted from their layouts (capacitance only) and the other leaves are schematics with estimated wire loads. The step bench at ss_cold had not finished when they were taken.
+The figures are from the CI run of 2026-12-22 at commit d949b09 on a clean clone (``signoff run signoff/mitdrop.toml``), in which the DAC and the stack are extracted from their layouts (capacitance only) and the other leaves are schematics with estimated wire loads. At ss_cold a step needs about 420,000 clocks, more than the step bench simulates.
 
 .. list-table::
    :header-rows: 1
@@ -134,24 +134,19 @@ The figures are from the CI run of 2026-12-22 on a clean clone (``signoff run si
      - ff_hot
      - limit
    * - counter ratio against crossing-time ratio, one group
-     - 0.024%
-     - not finished
-     - 0.013%
+     - 0.015%
+     - not simulated
+     - 0.002%
      - 1%
    * - analog current over the step
-     - 2.49 uA
-     - not finished
-     - 4.52 uA
+     - 2.72 uA
+     - not simulated
+     - 4.81 uA
      - 8 uA at tt
-   * - select chosen by the step bench
-     - 5
-     - 7
-     - 1
-     -
    * - charge-sharing gain g at conn
-     - 0.919
-     - not finished
-     - 0.908
+     - 0.869
+     - not simulated
+     - 0.851
      -
    * - span of the 16 phase taps
      - 1.55 clocks
@@ -159,26 +154,36 @@ The figures are from the CI run of 2026-12-22 on a clean clone (``signoff run si
      - 1.17 clocks
      - at least 1 clock
    * - bias start from a 10 us ramp
-     - 8.26 us
+     - 7.80 us
      - 9.06 us
-     - 7.11 us
+     - 5.41 us
      - 15 us
-   * - idle current of bias, detector and divider
-     - 2.09 uA
-     - 1.72 uA
-     - 2.67 uA
+   * - select set at 1.8 V and 35 C (cross bench)
+     - 4
+     - 7
+     - 2
      -
    * - crossing at code 512, 70 C and 1.98 V
-     - 18.9 us
-     - 9.98 us
-     - 20.9 us
+     - 19.3 us
+     - 10.6 us
+     - 21.4 us
+     - 25 us to 4 ms
+   * - crossing at code 512, 0 C and 1.62 V
+     - 2170 us
+     - 2252 us
+     - 1314 us
      - 25 us to 4 ms
    * - DAC DNL at the major carries, worst of 30 seeds
-     - 0.58 LSB
-     - 0.57 LSB
-     - 0.63 LSB
+     - 0.68 LSB
+     - 0.65 LSB
+     - 0.70 LSB
      - 1 LSB
+   * - node ratio change through S, worse role (node bench, study netlists of the same devices, schematic)
+     - 0.137 %/V
+     - 0.075 %/V
+     - 0.109 %/V
+     - 0.35 %/V
 
-The detector's offset sigma is 2.03 mV over 50 seeds at tt (limit 3 mV), and its rise from a cleared input is 0.19 us. The DAC's C1 to C2 ratio error lies between 0.04% and 0.20% over the seeds and the two roles, and the roles trade on alternate groups so that it cancels to first order in the accumulated counts.
+The detector's offset sigma is 2.03 mV over 50 seeds at tt (limit 3 mV). The DAC's C1 to C2 ratio error lies between -0.02% and 0.17% over the seeds and the two roles, and the roles trade on alternate groups so that it cancels to first order in the accumulated counts.
 
 The detector's noise has not been estimated yet.

@@ -179,7 +179,7 @@ The final conn and leg switches undid the delayed legs
    At the converged settings the interim circuit (conn transmission gate of W = 10 um, L = 0.25 um with its pfet well on the plate, first-cut NMOS leg switches) gives 0.695 %/V at tt with the legs enabled at conn and 0.073 %/V with the legs enabled 16 clocks later, which meets the 0.35 %/V of node_supply at tt. The final circuit, with the DAC's conn switch an nfet of W = 16 um alone and the mixed leg switches, gives 2.02 %/V with the delayed legs. Exchanging blocks gave 1.28 %/V (ratio falling with VDD) for the interim DAC with the final stack and 2.32 %/V (ratio rising with VDD) for the final DAC with the first-cut stack, so both switch changes, made for the DAC's leakage at ff_hot and for the legs' drop at 70 C, move the ratio with the supply once the legs start after the node has settled. The next attempt is to choose the conn and leg switches on the node bench with the delayed legs at every corner. The starts themselves agree between the runs: the node drops at the legs' start by 12.2, 8.5 and 5.0 mV at 1.62 V and 13.8, 10.1 and 6.6 mV at 1.98 V, a shift common to the three codes, and V1 - V3 after conn is 0.14% smaller at 1.98 V than at 1.62 V.
 
 The tight voltage tolerance stalled the supply bench
-   With reltol 1e-5, abstol 1e-15 A, vntol 1 nV and chgtol 1e-18 C, the supply bench's co-simulation on the extracted DAC and stack had not finished its first discharge after 67 CPU-minutes in the CI run of 2026-12-22, where the same bench at the default vntol had finished six discharges in about 20 minutes. The step bench at ss_cold runs select 7 with discharges of about 2.1 ms there and had done 5 of its 13. Both rows are listed as undecided until their settings and lengths are reworked to fit the CI budget. The cross bench took 241 CPU-minutes in the same run (about 20 minutes for each of its 12 points on the extracted netlists, each point repeating the select search), against 18 on the schematic, so the whole CI needs about three times its budget as it stands.
+   With reltol 1e-5, abstol 1e-15 A, vntol 1 nV and chgtol 1e-18 C, the supply bench's co-simulation on the extracted DAC and stack had not finished its first discharge after 67 CPU-minutes in the CI run of 2026-12-22, where the same bench at the default vntol had finished six discharges in about 20 minutes. The step bench at ss_cold runs select 7 with discharges of about 2.1 ms there and had done 5 of its 13. Both rows are listed as undecided until their settings and lengths are reworked to fit the CI budget. The cross bench took 241 CPU-minutes in the same run (about 20 minutes for each of its 12 points on the extracted netlists, each point repeating the select search), against 18 on the schematic, so the whole CI needs about three times its budget as it stands. With the pfet leg switches and the rail (973 devices in the extracted stack) the supply bench had done 3 of its 24 discharges after 25 CPU-minutes at abstol 1e-15 A and vntol 1 nV, and 5 after 21 CPU-minutes at the default tolerances with select 5, in the CI runs of 2026-12-22, so it would pass its 90-minute limit either way. It was taken out of the configuration, and ratio_supply is undecided until the model carries the whole step.
 
 Layout
 ------

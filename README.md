@@ -23,27 +23,29 @@ The six leaves are xschem schematics in `xschem/`, the core that joins them is `
 
 ## Results
 
-Every figure below is from the CI run (`.ci/run` on a clean clone, 2026-12-22), which runs `signoff run` on each configuration in `signoff/`, unless another command is named. That run was stopped after about 80 minutes, before it ended: the step bench at ss_cold had reached its time limit, the supply and node benches were still running and the two configurations of the drawn blocks had not started, so those rows give the figures of the runs named in them. The DAC and the stack are drawn, so every bench of `signoff/mitdrop.toml` simulates their extracted netlists (capacitance only) with the other leaves as schematics with estimated wire loads. Limits are the specification's, and node_supply is the project's own row for the node's share of the line-regulation budget.
+Every figure below is from the CI run of 2026-12-22 at commit d949b09 (`.ci/run` on a clean clone, which runs `signoff run` on each configuration in `signoff/`), unless another command is named. The DAC and the stack are drawn, so every bench of `signoff/mitdrop.toml` simulates their extracted netlists (capacitance only) with the other leaves as schematics with estimated wire loads. Limits are the specification's, and node_supply is the project's own row for the node's share of the line-regulation budget.
 
 | row | figure | view | limit | status |
 |---|---|---|---|---|
-| step_typical, step_corners | counter ratio against crossing-time ratio 0.024% (tt), not finished in the CI run (5 of 13 discharges of 2.1 ms after 67 CPU-minutes) (ss_cold), 0.013% (ff_hot) | extracted DAC and stack | 1% | met at tt and ff_hot, undecided at ss_cold, pending |
-| analog_current | 2.49 uA at tt, 1.8 V (4.52 uA at ff_hot) | extracted DAC and stack | 8 uA | met |
-| ratio_supply | not finished in the CI run (no discharge done after 67 CPU-minutes at vntol 1 nV) | extracted DAC and stack | 3% | undecided, pending |
-| node_supply | 0.47% of ratio change between 1.62 and 1.98 V at tt, 2.02 %/V through S = 0.54 (node bench runs directly at tt on the schematic netlists of the final circuit, role 0; the CI run had not finished the node bench at the end of the session) | schematic | 0.35 %/V | not met, pending |
-| dac_dnl | worst of 30 seeds 0.58 LSB (tt), 0.57 LSB (ss_cold), 0.63 LSB (ff_hot); ratio error 0.04 to 0.20% in the two roles | extracted DAC | 1 LSB | met |
+| step_typical, step_corners | counter ratio against crossing-time ratio 0.015% (tt), 0.002% (ff_hot); at ss_cold the step needs about 420,000 clocks and is not simulated | extracted DAC and stack | 1% | met at tt and ff_hot, undecided at ss_cold, pending |
+| analog_current | 2.72 uA at tt, 1.8 V (4.81 uA at ff_hot) | extracted DAC and stack | 8 uA | met |
+| ratio_supply | its bench is not in the configuration (it would pass its 90-minute limit on the extracted blocks) | | 3% | undecided, pending |
+| node_supply | the bench refuses the extracted stack (973 device instances a stack); 0.137 (tt), 0.075 (ss_cold) and 0.109 (ff_hot) %/V in the worse role from the node bench on study netlists with the same devices (design notes, attempt 3) | schematic | 0.35 %/V | met on the schematic, undecided extracted, pending |
+| dac_dnl | worst of 30 seeds 0.68 LSB (tt), 0.65 LSB (ss_cold), 0.70 LSB (ff_hot); ratio error -0.02 to 0.17% over the seeds and both roles | extracted DAC | 1 LSB | met |
 | cross_monotonic | 7 of 7 rising steps at every corner, supply and temperature | extracted DAC and stack | 7 | met |
-| cross_512 | 18.9 us (tt, select 4) and 9.98 us (ss_cold, select 7) at 70 C and 1.98 V; 2122 and 2155 us at 0 C and 1.62 V | extracted DAC and stack | 25 us to 4 ms | not met, pending after three attempts |
+| cross_512 | 19.3 us (tt, select 4), 10.6 us (ss_cold, select 7) and 21.4 us (ff_hot, select 2) at 70 C and 1.98 V; 2170, 2252 and 1314 us at 0 C and 1.62 V | extracted DAC and stack | 25 us to 4 ms | not met, pending after three attempts |
 | detector_offset | sigma 2.03 mV over 50 seeds at tt | schematic | 3 mV | met |
-| bias_startup | 9.06 us from the start of a 10 us ramp at ss_cold (8.26 us tt, 7.11 us ff_hot) | schematic | 15 us | met |
+| bias_startup | 9.06 us from the start of a 10 us ramp at ss_cold (7.80 us tt, 5.41 us ff_hot) | schematic | 15 us | met |
 | phase_span | 1.55 (tt), 2.32 (ss_cold), 1.17 (ff_hot) clocks | schematic | 1 clock | met |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs (`make logic-bench`) | RTL | 0 | met |
-| mitdrop_dac dnl | 0.059 and 0.472 LSB (tt), 0.036 and 0.447 (ss_cold), 0.091 and 0.507 (ff_hot) in the two roles, without mismatch; DRC clean, LVS match (`signoff run signoff/mitdrop_dac.toml`, SIGNOFF PASS) | extracted | 1 LSB | met |
-| mitdrop_stack cross_monotonic | 7 of 7 at every corner, supply and temperature, stack alone; DRC clean, LVS match (`signoff run signoff/mitdrop_stack.toml`, SIGNOFF PASS) | extracted | 7 | met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | RTL | 0 | met |
+| mitdrop_dac dnl | 0.064 and 0.468 LSB (tt), 0.044 and 0.438 (ss_cold), 0.086 and 0.492 (ff_hot) in the two roles, without mismatch; DRC clean, LVS match, SIGNOFF PASS | extracted | 1 LSB | met |
+| mitdrop_stack cross_monotonic | 7 of 7 at every corner, supply and temperature, stack alone; DRC clean, LVS match (95 devices), SIGNOFF PASS | extracted | 7 | met |
 | line_regulation, model_agreement | model not built | | 1.5 %/V, 3% | pending |
 | flow_* | flow not run | | | pending |
 
-The ratio benches (node and supply) run at reltol 1e-5, abstol 1e-15 A, vntol 1 nV and chgtol 1e-18 C, the setting that a tolerance study (doc/design_notes.rst) found within 0.004% of the ratio at reltol 1e-6 and 15 ns steps. At the default tolerances the node bench's ratio moved by up to 11% between supplies. The step figures are for one group of four repeats, with the select chosen by a first discharge so that the crossing lies near 200 us. The charge-sharing gain g at conn was 0.919 at tt and 0.908 at ff_hot.
+The cross bench runs at reltol 1e-4, abstol 1e-15 A and vntol 1 nV and ends each run at its crossing. The node bench runs at reltol 1e-5, abstol 1e-15 A, vntol 1 nV and chgtol 1e-18 C, the setting that a tolerance study (doc/design_notes.rst) found within 0.004% of the ratio at reltol 1e-6 and 15 ns steps, and it refuses netlists whose stacks hold more than 4000 device instances, because on the extracted stack one corner takes more than an hour of CPU. The step bench runs at the default tolerances with a one-clock step, for one group of four repeats with the select chosen by a first discharge so that the crossing lies between 200 and 400 us, and it does not simulate a step of more than 200,000 clocks. The charge-sharing gain g at conn was 0.869 at tt and 0.851 at ff_hot.
+
+That CI run took 27 minutes of wall time on 8 cores and 178 CPU-minutes in all (user and system time of `.ci/run` and its children, from `/usr/bin/time -v`). The cross bench took 75.6 CPU-minutes in `signoff/mitdrop.toml` (12 points of 9 runs, 296 to 579 CPU-s a point, from the bench's own cpu_s) and 21.2 in `signoff/mitdrop_stack.toml`. The per-bench CPU time of the other benches was not recorded.
 
 The stack unit is three pfet_01v8 (W = 0.5 um, L = 0.15 um) in parallel in each of its two devices. `make unit` sweeps one diode-connected device at half the stack voltage with gmin at 1e-15 S and gives, at tt and a threshold of 0.18 V:
 
@@ -67,7 +69,7 @@ Run the tests:
 
     make test
 
-`make unit` prints the stack unit's characterisation, `make gain` the charge-sharing gain at conn, `make legs` the ratio change of the node alone between 1.62 and 1.98 V, and `make stack-crossings` the same at the crossings of the specification's ranges. `make layout` draws the DAC and the stack into build/layout, `make layout-png` renders the plots in doc/, and `make layout-plates` prints the DAC's extracted top-plate capacitances. `.ci/run` installs what is missing, builds, runs the tests and then `signoff run` on each configuration in `signoff/`.
+The supply bench (`benches/supply.sp`) is not in the configuration, because on the extracted blocks it would pass its time limit. `make unit` prints the stack unit's characterisation, `make gain` the charge-sharing gain at conn, `make legs` the ratio change of the node alone between 1.62 and 1.98 V, and `make stack-crossings` the same at the crossings of the specification's ranges. `make layout` draws the DAC and the stack into build/layout, `make layout-png` renders the plots in doc/, and `make layout-plates` prints the DAC's extracted top-plate capacitances. `.ci/run` installs what is missing, builds, runs the tests and then `signoff run` on each configuration in `signoff/`.
 
 ## Documents
 
