@@ -264,3 +264,6 @@ The step at ss_cold is too long to simulate
 
 The node bench on the extracted stack takes hours
    The node bench holds 19 circuits (the probe, r, 3r/4 and r/2 in both roles at 1.62 and 1.98 V, and role 0 with the scaled codes at 1.8 V), each with its own stack. On the extracted stack (873 device instances, one a finger) its probe alone took 3 CPU-minutes at tt, and its first deck of six circuits had not finished after 21 CPU-minutes. The bench now refuses a netlist whose stacks hold more than 4000 device instances in all (the schematic stack has 95), and node_supply stays undecided on the extracted stack. Its figures come from the schematic netlists.
+
+The node bench stopped before the last node crossed
+   The node bench first ended each deck once every detector output had fallen through half supply. On the schematic netlists of the pfet legs and the rail, a detector output fell to 0.60 V while its node was still 0.75 mV above the threshold at tt, so the run ended before that node's crossing and the bench found no crossing at all three corners. The run now ends only once every node is below its threshold and every detector output has fallen.

@@ -23,7 +23,7 @@ The six leaves are xschem schematics in `xschem/`, the core that joins them is `
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-22 at commit d949b09 (`.ci/run` on a clean clone, which runs `signoff run` on each configuration in `signoff/`), unless another command is named. The DAC and the stack are drawn, so every bench of `signoff/mitdrop.toml` simulates their extracted netlists (capacitance only) with the other leaves as schematics with estimated wire loads. Limits are the specification's, and node_supply is the project's own row for the node's share of the line-regulation budget.
+Every figure below is from the CI run of 2026-12-22 at commit d949b09 (`.ci/run` on a clean clone, which runs `signoff run` on each configuration in `signoff/`), unless another command is named. A second CI run at commit 216c640, which changed only documents, gave the same figures. The DAC and the stack are drawn, so every bench of `signoff/mitdrop.toml` simulates their extracted netlists (capacitance only) with the other leaves as schematics with estimated wire loads. Limits are the specification's, and node_supply is the project's own row for the node's share of the line-regulation budget.
 
 | row | figure | view | limit | status |
 |---|---|---|---|---|
@@ -45,7 +45,9 @@ Every figure below is from the CI run of 2026-12-22 at commit d949b09 (`.ci/run`
 
 The cross bench runs at reltol 1e-4, abstol 1e-15 A and vntol 1 nV and ends each run at its crossing. The node bench runs at reltol 1e-5, abstol 1e-15 A, vntol 1 nV and chgtol 1e-18 C, the setting that a tolerance study (doc/design_notes.rst) found within 0.004% of the ratio at reltol 1e-6 and 15 ns steps, and it refuses netlists whose stacks hold more than 4000 device instances, because on the extracted stack one corner takes more than an hour of CPU. The step bench runs at the default tolerances with a one-clock step, for one group of four repeats with the select chosen by a first discharge so that the crossing lies between 200 and 400 us, and it does not simulate a step of more than 200,000 clocks. The charge-sharing gain g at conn was 0.869 at tt and 0.851 at ff_hot.
 
-That CI run took 27 minutes of wall time on 8 cores and 178 CPU-minutes in all (user and system time of `.ci/run` and its children, from `/usr/bin/time -v`). The cross bench took 75.6 CPU-minutes in `signoff/mitdrop.toml` (12 points of 9 runs, 296 to 579 CPU-s a point, from the bench's own cpu_s) and 21.2 in `signoff/mitdrop_stack.toml`. The per-bench CPU time of the other benches was not recorded.
+Figures that decide a row were rerun at tighter settings with a copy of the configuration at reltol 1e-5 (`build/tight/mitdrop.toml`, not committed). bias_startup moved from 9.06 to 9.01 us at ss_cold, phase_span from 1.169 to 1.165 clocks at ff_hot, and detector_offset not at all at tt (2.027 mV). dac_dnl at ff_hot with 30 seeds, a true 20 ns maximum step and reltol 1e-5 gave a worst of 0.706 LSB against 0.700, and no seed moved by more than 0.012 LSB. node_supply moved from 0.137 to 0.134 %/V at tt and stayed at 0.109 %/V at ff_hot at reltol 1e-6 and 15 ns steps (study netlists), and ss_cold was not rerun. cross_monotonic's step between codes 480 and 512 moved by 0.5% from reltol 1e-4 to 1e-5 on the schematic at ss_cold, 0 C and 1.62 V, and was not rerun tighter on the extracted blocks. step_typical moved from 0.015% to 0.041% and analog_current from 2.723 to 2.727 uA at tt, while the counter ratio itself moved from 0.1957 to 0.1968.
+
+That CI run took 27 minutes of wall time on 8 cores and 178 CPU-minutes in all (the second 29 minutes and 189 CPU-minutes, with other simulations running beside it) (user and system time of `.ci/run` and its children, from `/usr/bin/time -v`). The cross bench took 75.6 CPU-minutes in `signoff/mitdrop.toml` (12 points of 9 runs, 296 to 579 CPU-s a point, from the bench's own cpu_s) and 21.2 in `signoff/mitdrop_stack.toml`. The per-bench CPU time of the other benches was not recorded.
 
 The stack unit is three pfet_01v8 (W = 0.5 um, L = 0.15 um) in parallel in each of its two devices. `make unit` sweeps one diode-connected device at half the stack voltage with gmin at 1e-15 S and gives, at tt and a threshold of 0.18 V:
 
