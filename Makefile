@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlist vectors test step clean
 
-all: netlist vectors cosim layout
+all: netlist vectors cosim layout model-harness
 
 netlist: $(NETLISTS)
 

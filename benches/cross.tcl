@@ -51,35 +51,12 @@ set cpu 0.0
 set runs 0
 proc discharge {name code select supply moved window step} {
     global folder header netlist start cpu runs divider
-    set deck [file join $folder $name.sp]
     set data [file join $folder $name.txt]
-    set log [file join $folder $name.log]
-    set times [file join $folder $name.cpu]
-    file delete -force $data $times
     set halt [expr {$start eq "dac" ? "v(vth)" : [format %.6f [expr {$divider * $supply}]]}]
-    set chan [open $deck w]
-    puts $chan [cross::deck "cross $name" $header $netlist $code $select $window $data $moved $start {} $step $halt]
-    close $chan
-
-    # ngspice drops model check files in its working folder
-    if {[catch {exec sh -c {cd "$1" && /usr/bin/time -f %U+%S -o "$4" ngspice -b "$2" -o "$3"} \
-            ngspice $folder $deck $log $times} message]} {
-        error "ngspice failed on $deck: $message"
-    }
-    set chan [open $times r]
-    set used [string trim [read $chan]]
-    close $chan
-    if {![regexp {^[0-9.]+\+[0-9.]+$} $used]} {
-        error "$times: no cpu time"
-    }
-    lassign [split $used +] user system
-    set cpu [expr {$cpu + $user + $system}]
+    set text [cross::deck "cross $name" $header $netlist $code $select $window $data $moved $start {} $step $halt]
+    lassign [cross::simulate $folder $name $text $data] table used
+    set cpu [expr {$cpu + $used}]
     incr runs
-
-    if {![file exists $data]} {
-        error "ngspice wrote no data for $deck, see $log"
-    }
-    set table [cross::read_table $data]
     set last [lindex [dict get $table time] end]
     if {$start eq "dac"} {
         set status [catch {cross::crossing_time $table $supply} time]
@@ -88,7 +65,7 @@ proc discharge {name code select supply moved window step} {
     }
     if {$status} {
         if {$last < 0.999 * $window} {
-            error "$deck stopped at $last s of $window s without a crossing, see $log"
+            error "$name stopped at $last s of $window s without a crossing, see its log"
         }
         puts stderr "$name: $time"
         return {}

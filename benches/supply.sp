@@ -6,10 +6,10 @@ mitdrop whole circuit over one step at 1.62 V and at 1.98 V
 * one die at both ends of the supply range: the same select (5, crossings near 140 and 90 us
 * at tt), and r at each supply so that r times vdd agrees within one lsb (464 x 1.62 V and
 * 380 x 1.98 V, 0.7 mV apart)
-alogic [ det_d_low det_d_high ]
-+ [ rst_d_low set_d_low bit_d_low share_d_low swap_d_low clr_d_low conn_d_low ph3_d_low ph2_d_low ph1_d_low ph0_d_low
+alogic [ det_d_low run_d_d_low det_d_high run_d_d_high ]
++ [ rst_d_low set_d_low bit_d_low share_d_low swap_d_low clr_d_low conn_d_low run_d_low ph8_d_low ph7_d_low ph6_d_low ph5_d_low ph4_d_low ph3_d_low ph2_d_low ph1_d_low ph0_d_low
 + leg7_d_low leg6_d_low leg5_d_low leg4_d_low leg3_d_low leg2_d_low leg1_d_low leg0_d_low finished_d_low
-+ rst_d_high set_d_high bit_d_high share_d_high swap_d_high clr_d_high conn_d_high ph3_d_high ph2_d_high ph1_d_high ph0_d_high
++ rst_d_high set_d_high bit_d_high share_d_high swap_d_high clr_d_high conn_d_high run_d_high ph8_d_high ph7_d_high ph6_d_high ph5_d_high ph4_d_high ph3_d_high ph2_d_high ph1_d_high ph0_d_high
 + leg7_d_high leg6_d_high leg5_d_high leg4_d_high leg3_d_high leg2_d_high leg1_d_high leg0_d_high finished_d_high ] logic
 .model logic d_cosim simulation="ivlng" irreversible=1 delay=200n
 + sim_args=["$ROOT/build/cosim/mitdrop_cosim_pair.vvp" "+r_low=464" "+r_high=380" "+sel_low=5" "+sel_high=5"]
@@ -20,12 +20,12 @@ alogic [ det_d_low det_d_high ]
 
 vdd_low vdd_low 0 {0.9*vdd}
 vdd_high vdd_high 0 {1.1*vdd}
-xlow vdd_low det_d_low rst_d_low set_d_low bit_d_low share_d_low swap_d_low clr_d_low conn_d_low
-+ ph3_d_low ph2_d_low ph1_d_low ph0_d_low leg7_d_low leg6_d_low leg5_d_low leg4_d_low
+xlow vdd_low det_d_low run_d_d_low rst_d_low set_d_low bit_d_low share_d_low swap_d_low clr_d_low conn_d_low
++ run_d_low ph8_d_low ph7_d_low ph6_d_low ph5_d_low ph4_d_low ph3_d_low ph2_d_low ph1_d_low ph0_d_low leg7_d_low leg6_d_low leg5_d_low leg4_d_low
 + leg3_d_low leg2_d_low leg1_d_low leg0_d_low finished_d_low finished_low
 + mitdrop_bench_circuit level={0.9*vdd}
-xhigh vdd_high det_d_high rst_d_high set_d_high bit_d_high share_d_high swap_d_high clr_d_high conn_d_high
-+ ph3_d_high ph2_d_high ph1_d_high ph0_d_high leg7_d_high leg6_d_high leg5_d_high leg4_d_high
+xhigh vdd_high det_d_high run_d_d_high rst_d_high set_d_high bit_d_high share_d_high swap_d_high clr_d_high conn_d_high
++ run_d_high ph8_d_high ph7_d_high ph6_d_high ph5_d_high ph4_d_high ph3_d_high ph2_d_high ph1_d_high ph0_d_high leg7_d_high leg6_d_high leg5_d_high leg4_d_high
 + leg3_d_high leg2_d_high leg1_d_high leg0_d_high finished_d_high finished_high
 + mitdrop_bench_circuit level={1.1*vdd}
 
@@ -50,11 +50,13 @@ while going
   else
     let tx = -1
     meas tran tx when dv=0 fall=1 td=$&tc
+    let trun = -1
+    meas tran trun when v(xlow.run)=$&half rise=$&k td=1u
     let tcd = -1
-    meas tran tcd when v(xlow.conn_delayed)=$&half rise=$&k td=1u
-    let delay = tcd - tc
-    let ahead = (time gt tcd - 200n) * (time lt tcd)
-    let behind = (time gt tcd) * (time lt tcd + 200n)
+    meas tran tcd when v(xlow.run_delayed)=$&half rise=$&k td=1u
+    let delay = tcd - trun
+    let ahead = (time gt tc - 200n) * (time lt tc)
+    let behind = (time gt tc) * (time lt tc + 200n)
     let g = vecmax(v(xlow.xcore.node)*behind)/vecmax(v(xlow.xcore.xdac.c1)*ahead)
     let q = -1
     meas tran q integ i(vdd_low) from=0 to=$&tc
@@ -86,11 +88,13 @@ while going
   else
     let tx = -1
     meas tran tx when dv=0 fall=1 td=$&tc
+    let trun = -1
+    meas tran trun when v(xhigh.run)=$&half rise=$&k td=1u
     let tcd = -1
-    meas tran tcd when v(xhigh.conn_delayed)=$&half rise=$&k td=1u
-    let delay = tcd - tc
-    let ahead = (time gt tcd - 200n) * (time lt tcd)
-    let behind = (time gt tcd) * (time lt tcd + 200n)
+    meas tran tcd when v(xhigh.run_delayed)=$&half rise=$&k td=1u
+    let delay = tcd - trun
+    let ahead = (time gt tc - 200n) * (time lt tc)
+    let behind = (time gt tc) * (time lt tc + 200n)
     let g = vecmax(v(xhigh.xcore.node)*behind)/vecmax(v(xhigh.xcore.xdac.c1)*ahead)
     let q = -1
     meas tran q integ i(vdd_high) from=0 to=$&tc

@@ -267,3 +267,42 @@ The node bench on the extracted stack takes hours
 
 The node bench stopped before the last node crossed
    The node bench first ended each deck once every detector output had fallen through half supply. On the schematic netlists of the pfet legs and the rail, a detector output fell to 0.60 V while its node was still 0.75 mV above the threshold at tt, so the run ended before that node's crossing and the bench found no crossing at all three corners. The run now ends only once every node is below its threshold and every detector output has fallen.
+
+Phase line on the run signal
+----------------------------
+
+The mux load moved the coarse stage delays
+   In the first cut of the line that delays run (24 coarse stages of two inverters at L = 3 um, a 16-tap fine line behind a binary mux tree), every tap drove its mux gate directly. A tap whose gate is open also carries every open mux node behind it, so the load of each stage followed the select bits. With all selects at 0 the stage delays ranged from 14.35 to 17.79 ns at ss, 70 C, 1.62 V (study deck of the line alone at reltol 1e-4). Every tap now drives the mux through a minimum inverter of its own, and the group steps agree within 0.05 ns.
+
+One time step carried an edge through the fine line
+   At the default reltol and a maximum step of 1 ns, ngspice took the edge through all sixteen fine stages in one step at ff, 0 C, 1.98 V, so fine codes 0 and 15 both gave 6.126 ns. At reltol 1e-4 the same deck gave 6.96 and 12.02 ns. On a later cut of the line, reltol 1e-4 agreed with reltol 1e-5 and a 100 ps maximum step within 9 ps on codes 0 to 17 and within 44 ps on the last tap (153 ns). The phase bench runs at reltol 1e-4. Note that the step bench runs the whole circuit at the default reltol with a one-clock step.
+
+The saturation buffer slowed the last coarse tap
+   Codes past the last coarse tap take the saturation path, whose buffer first hung on the last tap. Its gate made the last coarse step 0.44 ns longer than the others at ss, 70 C, 1.62 V. The buffer now hangs on a dummy stage after the last tap, which gives the last tap the load of the others, so codes past it give the delay of one more coarse step.
+
+Model
+-----
+
+The delayed legs undid the phase dither
+   Once the logic enabled the legs 16 clocks after conn, the discharge started at the legs' enable, which is clock aligned, while the phase tap still delayed conn. The tap therefore no longer moved the crossing against the clock, and the counts of a step took no phase dither at all. The tapped line now delays the logic's run signal, each leg starts on its enable and the delayed run (run_d) through a gate in the core, and conn is not delayed. run_d also returns to the logic, which calibrates the taps against the clock.
+
+A share with fixed coefficients missed the major carry
+   The model's start table first came from a serial-DAC recurrence v' = a v + b bit + c fitted to the plates after each share of codes 0 and 1023 (extracted DAC, tt, 35 C). It gave a DNL at code 512 of -0.50 and -0.80 LSB in the two roles where the conversions of 511 and 512 gave +0.47 and +0.08 LSB. The first share after the reset differs from the others by about 1 mV, because the reset's release falls on the same edge as the first set. With the first share taken as it is and a line v' = a v + c for each bit value fitted to the later shares of codes 0, 1023, 511 and 512, the lines fit within 3 to 20 uV and the table gives +0.48 and +0.09 LSB.
+
+The node's step at the legs' start depends on the start
+   When the legs start, the node steps down by charge sharing with the legs' switches and then with the cleared mid nodes, which settle over about a hundredth of the discharge. The step is 30 mV at code 512 and 19 mV at code 256 (tt, 35 C, 1.62 V), so a start lower than the recorded trajectory's cannot simply join it. The model bench runs codes 384 and 256 until the mid nodes have settled, finds where each joins the trajectory from code 512, and takes the step as a line in the start voltage for each supply.
+
+The extracted node's ratio moves with the supply
+   Six full discharges on the extracted DAC and stack at tt, 35 C and select 4 (codes 440, 330, 220 at 1.62 V and 360, 270, 180 at 1.98 V, role 0, cross bench deck) gave ratios of 0.20124 and 0.20063, 0.30% apart, where the same decks on the schematic netlists gave 0.19028 and 0.19045 (-0.09%). The model from the same corner gave crossing times within 0.1% of the six extracted runs and a ratio change of 0.28%. Through S = -0.57 this is about 1.4 %/V, four times the 0.35 %/V that the budget leaves the node, and it is the largest term of line_regulation in the model (model bench, tt, 35 C). The gain of the charge sharing at conn rises from 0.8851 to 0.8862 between 1.62 and 1.98 V on the extracted blocks, which spreads the starts by 0.13%. Its cause in the extracted netlists was not found in this work.
+
+The node bench's mismatch seeds put each code on another die
+   With 10 fixed mismatch seeds at tt the node bench gave figures from 0.35 to 268 %/V, and in 4 seeds the crossing from code r came after that from 3r/4. Each code runs in a circuit of its own, and under mismatch each circuit is another die, with its own stack current, so the three crossing times do not belong to one ratio. The bench without mismatch is unaffected (0.135 %/V at tt in the same run). A mismatch spread needs the three discharges of a ratio on one circuit, one after another, and is not measured.
+
+The model's start correction fails at ss with all legs
+   At ss and 35 C with select 7 (128 units), the step at the legs' start found by the settling runs was 107 mV at code 384 and 65 mV at code 256 (1.62 V), against 27 and 20 mV at tt with select 4, because the mid nodes of all 128 units take their charge from the node. Against six full discharges on the extracted blocks (codes 440, 330, 220 at 1.62 V and 360, 270, 180 at 1.98 V), the model's crossings were -0.15%, +1.0% and +18.7% off at 1.62 V, so the straight line of the step in the start does not reach below code 256 there. The model's figures at ss_cold (32 to 57 %/V) and ff_hot (2.4 to 35 %/V) are therefore not measured. At tt and 35 C, select 4, the same comparison gave 0.1% or better at every code. A model of the node needs either discharges recorded from several starts or the legs' mid nodes as a state of their own.
+
+Several circuits in one deck made the operating point slow
+   The operating point of three whole node chains (extracted stack) in one deck took 197 CPU-s and of six 823 CPU-s, against 15 CPU-s for one chain, and six phase lines took about 150 CPU-s against about 3 CPU-s for one. The model bench therefore runs one chain or one line a deck. The node bench and the supply bench still put several circuits in one deck, which is likely part of their cost on the extracted stack.
+
+The co-simulation's output lag defeats the tap calibration
+   The step bench's co-simulation lags every logic output by 200 ns (see "Time reversal in the co-simulation"), so the round trip from run to run_d that the logic's calibration times was more than two clocks at tap 0, and the calibration failed at tt (first tap past one clock and taps a clock both 0). The step bench sets the calibrated taps from the phase bench at tt (96 and 112) and keeps the line still until the step. The calibration itself runs in the logic bench with the model.

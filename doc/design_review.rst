@@ -148,5 +148,23 @@ The first transistor cut was reviewed from its netlists, benches and waveforms, 
      - fatal
      - Each capacitor has its own set, reset and conn switches, and the sequencer trades the roles of C1 and C2 on alternate groups (input swap of the core).
      - dac bench in both roles; logic bench (role trade); node bench in both roles
-
-The review of the revised plan also raised P1 to P3 (calibration of the phase taps against the clock, even phases within a step, and the count quantisation at the hot end). They belong to the search logic and the model and are listed in the pending file with them.
+   * - P1
+     - The phase taps must be calibrated against the clock, because their delay spans 2.3x over process, supply and temperature.
+     - serious
+     - mitdrop_phase has 384 taps sized at ss, 70 C, 1.62 V (71.8 taps a clock) and ff, 0 C, 1.98 V (314 taps to pass two clocks). The logic samples run_d at the first and second clock edges and finds the taps where the delay passes T and 2T by two binary searches.
+     - phase bench at the true extremes; logic bench with tap tables of 61 to 290 taps a clock
+   * - P2
+     - The phases of a step must spread evenly over a clock for every number of groups.
+     - serious
+     - Repeat q = 4g + j of a step of 2^i groups takes the phase (bitrev_i(g) + j/4)/2^i from the calibrated taps.
+     - logic bench phase histogram for every i
+   * - P3
+     - At 70 C n1 - n2 is about 10 counts a discharge, so the count quantisation reaches 0.1% of the ratio.
+     - serious
+     - The step can lower the stack width when its first n1 is short (parameter N1_MIN), since the ratio is free of the current scale. The model bench prints the line regulation with exact counts beside the full search, which shows the quantisation's share.
+     - logic bench range case; model bench terms
+   * - P5
+     - Once the legs started 16 clocks after conn, the discharge started on a clock edge, and the phase tap on conn no longer moved the crossing against the clock.
+     - serious
+     - The tapped line delays the logic's run signal, and each leg starts on its enable and the delayed run.
+     - step bench tap delay; model and logic benches

@@ -1,15 +1,19 @@
 LOGIC_RTL ?= rtl
 LOGIC_BUILD ?= build/logic
 LOGIC_FLAGS ?=
-LOGIC_SOURCES = $(addprefix $(LOGIC_RTL)/,mitdrop_sequencer.sv mitdrop_step.sv mitdrop_select.sv mitdrop_step_top.sv)
-LOGIC_BENCH = benches/logic/mitdrop_logic_tb.sv
+LOGIC_FILES = mitdrop_select.sv mitdrop_sequencer.sv mitdrop_phase_cal.sv mitdrop_phase_map.sv mitdrop_step.sv \
+	mitdrop_search.sv mitdrop_test.sv mitdrop_logic.sv mitdrop_step_top.sv
+LOGIC_SOURCES = $(addprefix $(LOGIC_RTL)/,$(LOGIC_FILES))
+LOGIC_BENCH = $(addprefix benches/logic/,mitdrop_bench_pkg.sv mitdrop_drive_monitor.sv mitdrop_step_harness.sv \
+	mitdrop_search_harness.sv mitdrop_logic_tb.sv)
+LOGIC_MODEL = model/mitdrop_core_model.sv
 LOGIC_VVP = $(LOGIC_BUILD)/mitdrop_logic_tb.vvp
 COSIM_VVP = build/cosim/mitdrop_cosim.vvp build/cosim/mitdrop_cosim_pair.vvp
 
 .PHONY: logic-test logic-bench logic-lint logic-unit cosim
 
 # iverilog can leave a partial file behind, so it writes a temporary one first
-$(LOGIC_VVP): $(LOGIC_SOURCES) $(LOGIC_BENCH)
+$(LOGIC_VVP): $(LOGIC_BENCH) $(LOGIC_MODEL) $(LOGIC_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s mitdrop_logic_tb -o $@.tmp $^
 	mv $@.tmp $@
@@ -21,6 +25,7 @@ logic-bench: $(LOGIC_VVP)
 	vvp -n $<
 
 logic-lint: $(LOGIC_SOURCES)
+	verilator --lint-only -Wall --top-module mitdrop_logic $^
 	verilator --lint-only -Wall --top-module mitdrop_step_top $^
 
 logic-unit:

@@ -4,6 +4,7 @@ module mitdrop_cosim #(
     parameter string NAME = ""
 ) (
     input  logic       det,
+    input  logic       run_d,
     output logic       rst,
     output logic       set,
     output logic       dac_bit,
@@ -11,7 +12,8 @@ module mitdrop_cosim #(
     output logic       swap,
     output logic       clr,
     output logic       conn,
-    output logic [3:0] phase,
+    output logic       run,
+    output logic [8:0] phase,
     output logic [7:0] leg_en,
     output logic       finished
 );
@@ -32,11 +34,11 @@ module mitdrop_cosim #(
     logic        rst_n = 1'b0;
     logic        start = 1'b0;
     logic [9:0]  r;
-    logic [2:0]  group_log2;
+    logic [3:0]  group_log2;
     logic [2:0]  sel;
     logic [25:0] n1, n2, n3;
     logic [15:0] count;
-    logic        busy, done, overflow, no_crossing;
+    logic        busy, done, overflow, no_crossing, calibration_failed;
 
     mitdrop_step_top logic_top (.*);
 
@@ -51,7 +53,7 @@ module mitdrop_cosim #(
         void'($value$plusargs("clock_limit=%d", clock_limit));
         r          = 10'(r_value);
         sel        = 3'(sel_value);
-        group_log2 = 3'(group_value);
+        group_log2 = 4'(group_value);
         $display("r%s = %0d", NAME, r_value);
     end
 
@@ -73,7 +75,7 @@ module mitdrop_cosim #(
             sel = 3'd7;
             @(negedge clk) start = 1'b1;
             @(negedge clk) start = 1'b0;
-            @(posedge logic_top.step.sequencer.done);
+            @(posedge logic_top.sequencer.done);
             #1 probe_count = count;
             @(negedge clk) rst_n = 1'b0;
             repeat (20) @(negedge clk);
@@ -103,15 +105,38 @@ module mitdrop_cosim #(
             $display("n3%s = %0d", NAME, n3);
             $display("step_overflow%s = %0d", NAME, overflow);
             $display("step_no_crossing%s = %0d", NAME, no_crossing);
+            $display("calibration_failed%s = %0d", NAME, calibration_failed);
         end
         finished = 1'b1;
     end
 
+    // The co-simulation lags every logic output by its 200 ns delay, so the round trip from run
+    // to run_d that the calibration times is not the circuit's and the calibration fails. The
+    // bench therefore sets the calibrated taps itself (first tap past one clock and taps a clock,
+    // from the phase bench at tt) and keeps the line still until the step.
+    int tap_low_value = 96;
+    int tap_span_value = 112;
+    initial begin
+        void'($value$plusargs("tap_low=%d", tap_low_value));
+        void'($value$plusargs("tap_span=%d", tap_span_value));
+        force logic_top.tap_low = 9'(tap_low_value);
+        force logic_top.tap_span = 9'(tap_span_value);
+        force logic_top.cal_run = 1'b0;
+        force logic_top.cal_busy = 1'b0;
+        force logic_top.calibration_failed = 1'b0;
+        $display("tap_low%s = %0d", NAME, tap_low_value);
+        $display("tap_span%s = %0d", NAME, tap_span_value);
+    end
+
+    always @(logic_top.cal_start)
+        if (logic_top.cal_start) force logic_top.cal_done = 1'b1;
+        else force logic_top.cal_done = 1'b0;
+
     // each discharge as it ends
-    always @(posedge logic_top.step.sequencer.done) if (!probing) begin
+    always @(posedge logic_top.sequencer.done) if (!probing) begin
         #1;
         $display("count%s = %0d", NAME, count);
-        $display("code%s = %0d", NAME, logic_top.step.sequencer.code_q);
+        $display("code%s = %0d", NAME, logic_top.sequencer.code_q);
     end
 
 endmodule
@@ -119,21 +144,23 @@ endmodule
 // two circuits side by side for the supply bench
 module mitdrop_cosim_pair (
     input  logic        det_low,
+    input  logic        run_d_low,
     input  logic        det_high,
-    output logic [19:0] low,
-    output logic [19:0] high
+    input  logic        run_d_high,
+    output logic [25:0] low,
+    output logic [25:0] high
 );
 
     mitdrop_cosim #(.NAME("_low")) circuit_low (
-        .det(det_low), .rst(low[19]), .set(low[18]), .dac_bit(low[17]), .share(low[16]),
-        .swap(low[15]), .clr(low[14]), .conn(low[13]), .phase(low[12:9]), .leg_en(low[8:1]),
-        .finished(low[0])
+        .det(det_low), .run_d(run_d_low), .rst(low[25]), .set(low[24]), .dac_bit(low[23]),
+        .share(low[22]), .swap(low[21]), .clr(low[20]), .conn(low[19]), .run(low[18]),
+        .phase(low[17:9]), .leg_en(low[8:1]), .finished(low[0])
     );
 
     mitdrop_cosim #(.NAME("_high")) circuit_high (
-        .det(det_high), .rst(high[19]), .set(high[18]), .dac_bit(high[17]), .share(high[16]),
-        .swap(high[15]), .clr(high[14]), .conn(high[13]), .phase(high[12:9]), .leg_en(high[8:1]),
-        .finished(high[0])
+        .det(det_high), .run_d(run_d_high), .rst(high[25]), .set(high[24]), .dac_bit(high[23]),
+        .share(high[22]), .swap(high[21]), .clr(high[20]), .conn(high[19]), .run(high[18]),
+        .phase(high[17:9]), .leg_en(high[8:1]), .finished(high[0])
     );
 
 endmodule

@@ -140,3 +140,29 @@ proc cross::deck {title header netlist code select stop data {moved {}} {start d
         "wrdata $data $vectors" "quit" ".endc" ".end"
     return [join $lines "\n"]
 }
+
+# runs a deck in folder, which ngspice may litter with model check files; returns the table it
+# wrote and the cpu seconds it took
+proc cross::simulate {folder name text data} {
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set times [file join $folder $name.cpu]
+    file delete -force $data $times
+    set chan [open $deck w]
+    puts $chan $text
+    close $chan
+    if {[catch {exec sh -c {cd "$1" && /usr/bin/time -f %U+%S -o "$4" ngspice -b "$2" -o "$3"} \
+            ngspice $folder $deck $log $times} message]} {
+        error "ngspice failed on $deck: $message"
+    }
+    set chan [open $times r]
+    set used [string trim [read $chan]]
+    close $chan
+    if {![regexp {^[0-9.]+\+[0-9.]+$} $used]} {
+        error "$times: no cpu time"
+    }
+    if {![file exists $data]} {
+        error "ngspice wrote no data for $deck, see $log"
+    }
+    return [list [cross::read_table $data] [tcl::mathop::+ {*}[split $used +]]]
+}
