@@ -306,3 +306,6 @@ Several circuits in one deck made the operating point slow
 
 The co-simulation's output lag defeats the tap calibration
    The step bench's co-simulation lags every logic output by 200 ns (see "Time reversal in the co-simulation"), so the round trip from run to run_d that the logic's calibration times was more than two clocks at tap 0, and the calibration failed at tt (first tap past one clock and taps a clock both 0). The step bench sets the calibrated taps from the phase bench at tt (96 and 112) and keeps the line still until the step. The calibration itself runs in the logic bench with the model.
+
+A trial whose lowest start trips at the legs' start misleads the search
+   The model bench at tt and 0 C (runs of 2026-12-23, make model-sim) returned r of 242 to 249 from 1.62 to 1.80 V, where the same model with exact times gave 305 to 339. In the trial r = 256 the lowest code, 128, starts about 19 mV above the threshold at 1.70 V, and the step at the legs' start takes the node below it, so det falls 19 clocks after conn. The logic takes that count as a crossing, the ratio of the trial comes out small, and the trial bit is dropped. Above 1.80 V the start clears the step and the searches agree. A discharge that ends within a few clocks of the legs' start carries no count of the stack, so the logic is to take it as no crossing (r too small), and the model bench is to be run again with that change.

@@ -2,7 +2,8 @@
 
 module mitdrop_sequencer #(
     parameter int T_ARM = 64,
-    parameter int RUN_DELAY = 16
+    parameter int RUN_DELAY = 16,
+    parameter int MIN_RUN = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -180,6 +181,10 @@ module mitdrop_sequencer #(
                     seen  <= seen || det_sync;
                     if (unarmed) no_crossing <= 1'b1;
                 end
+                // a node that the legs' start takes straight below the threshold gives no
+                // count of the stack, so its trial counts as r too small
+                else if (count < 16'(RUN_DELAY + MIN_RUN))
+                    no_crossing <= 1'b1;
             end
         end
 
