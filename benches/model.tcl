@@ -115,8 +115,8 @@ foreach supply $supplies {
     incr index
 }
 
-# the node's discharge from code 768 with every real load at each supply, and the same chain from
-# codes 512, 384 and 256 until the legs' mid nodes have settled; where each of these then meets the
+# the node's discharge from code 512 with every real load at each supply, and the same chain from
+# codes 384 and 256 until the legs' mid nodes have settled; where each of these then meets the
 # first discharge gives the start that a discharge free of that settling would have had. One
 # chain a deck, because the operating point of three chains in one deck took ten times that of one.
 set legs [lindex [dict get $sequence run] end 0]
@@ -130,7 +130,7 @@ proc chain {name supply code stop step} {
 
 set index 0
 foreach supply $supplies {
-    set table [chain trajectory$index $supply 768 [expr {$legs + 4.0 * $expected}] [expr {$expected / $step_fraction}]]
+    set table [chain trajectory$index $supply 512 [expr {$legs + 4.0 * $expected}] [expr {$expected / $step_fraction}]]
     set times [dict get $table time]
     set node [dict get $table v(node0)]
     set vth [dict get $table v(vth0)]
@@ -142,7 +142,7 @@ foreach supply $supplies {
     set befores [list [model::at $times $node [expr {$legs - 1e-9}]]]
     set tops [list [model::at $times [dict get $table v(xdac0.c2)] [expr {$conn_time - 10e-9}]]]
     set drops {}
-    foreach code {512 384 256} {
+    foreach code {384 256} {
         set short [chain settle${index}_$code $supply $code [expr {$legs + 1.02 * $settled}] [expr {$settled / 40.0}]]
         set wave [dict get $short v(node0)]
         set before [model::at [dict get $short time] $wave [expr {$legs - 1e-9}]]
@@ -153,7 +153,7 @@ foreach supply $supplies {
         lappend drops [expr {$before - $virtual}]
     }
     lassign [model::line $tops $befores] gain offset
-    lassign [model::line [lrange $befores 1 end] $drops] slope drop
+    lassign [model::line [lrange $befores 1 2] $drops] slope drop
     set high($index) [expr {[lindex $befores 0] / $supply}]
     set low($index) [expr {[lindex $node end] / $supply}]
     set record($index) [list $times $node]
@@ -165,9 +165,9 @@ foreach supply $supplies {
         set starts($index,$role) [lmap plate $plates($index,$role) {expr {($gain * $plate + $offset) / $supply}}]
     }
     puts stderr "$supply V: start [format %.5f $gain] of the plate [format %+.2f [expr {1e3 * $offset}]] mV,\
-        step [join [lmap drop $drops {format %.2f [expr {1e3 * $drop}]}] {, }] mV\
-        at codes 512, 384 and 256, threshold [format %.5f $threshold],\
-        crossing [format %.2f [expr {1e6 * ($crossing - $conn_time)}]] us from code 768"
+        step [format %.2f [expr {1e3 * [lindex $drops 0]}]] and [format %.2f [expr {1e3 * [lindex $drops 1]}]] mV\
+        at codes 384 and 256, threshold [format %.5f $threshold],\
+        crossing [format %.2f [expr {1e6 * ($crossing - $conn_time)}]] us from code 512"
     incr index
 }
 

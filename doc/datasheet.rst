@@ -1,16 +1,27 @@
 mitdrop datasheet
 =================
 
-mitdrop produces a 10-bit number r such that Vr = r·VDD/1024 is a fixed multiple of kT/q. It runs from the unregulated rail (1.62 to 1.98 V) from 0 to 70 C. This sheet covers the analog core and the logic of one search step, which are built. The DAC and the stack are drawn. The search controller, the test mode and the real-number model are not built yet.
+mitdrop is a virtual voltage reference for SKY130. It produces a 10-bit number r such that Vr = r·VDD/1024 is a fixed multiple of kT/q, from an unregulated rail of 1.62 to 1.98 V and from 0 to 70 C. A serial charge-redistribution DAC charges a node to a code times VDD/1024, a stack of diode-connected pfet_01v8 pairs discharges it in subthreshold, and a detector stops a 16 MHz counter when the node falls through VDD/10. Three discharges at codes r, 3r/4 and r/2 give the ratio (n1 - n2)/(n1 - n3), which depends only on Vr/Vs, and a successive approximation drives r until the ratio meets the trim target. The technique is that of "A Digital-Based Virtual Voltage Reference" (IEEE Transactions on Circuits and Systems I, 2015), Section III.C, with the capacitor and diode-stack discharge of "Design and silicon implementation of virtual voltage reference circuits" (master's thesis, Politecnico di Torino, 2022), Sections 3.2 and 3.3.
+
+The macro consists of the analog core mitdrop_core (six xschem leaves joined in SPICE, with the DAC and the stack drawn in Magic) and the synthesisable logic mitdrop_logic. A real-number SystemVerilog model, mitdrop_core_model, has the core's ports.
 
 Operation
 ---------
 
-A discharge starts with 16 clocks of reset, in which both DAC capacitors are grounded and the node, with every leg and mid node of the stack, is cleared to ground. Ten bits follow, LSB first, 16 clocks each: the sampling capacitor is set to VDD or ground for 7 clocks, and after one clock with every switch open it shares its charge with the accumulating capacitor for 7 clocks. C1 samples and C2 accumulates while swap is low, and the two trade roles while swap is high. After the last bit both hold code·VDD/1024. clr falls, and one clock later conn rises, delayed in the core by one of 16 inverter taps that the logic chooses per repeat (conn_d), and joins the accumulating capacitor to the node through its own conn switch. The legs of the stack stay off for 16 more clocks, so the node holds its start while the detector follows it, and then discharge it. The counter starts on the clock edge that issues conn and stops at the first synchronised falling det after det has been seen high, so the 16 clocks are common to every count. A discharge in which det is not high within T_arm clocks (64, which is 4 us) ends as no crossing, and a count that reaches 65535 ends as overflow.
+A discharge starts with 16 clocks of reset, in which both DAC capacitors are grounded and the node, with every leg and mid node of the stack, is cleared to ground. Ten bits follow, LSB first, 16 clocks each: the sampling capacitor is set to VDD or ground for 7 clocks, and after one clock with every switch open it shares its charge with the accumulating capacitor for 7 clocks. C1 samples and C2 accumulates while swap is low, and the two trade roles while swap is high. clr then falls, and one clock later conn joins the accumulating capacitor to the node. The counter starts on that clock edge. 16 clocks later the logic raises run, the tapped line delays it by the selected tap (run_d), and the enabled legs start the discharge. The node holds its start during the 16 clocks while the detector follows it. The count ends at the first synchronised falling det after det has been seen high. A discharge in which det is not high within 64 clocks ends as no crossing, and a count that reaches 65535 ends as overflow.
 
-A step is a group of four repeats (j = 0 to 3) of three discharges at m1 = r, m2 = floor((3r + j)/4) and m3 = floor((2r + j)/4), so that the codes of a group sum to exactly 4r, 3r and 2r. Each repeat takes the next phase tap. The counts are summed in 26-bit accumulators N1, N2 and N3, and the step's ratio is (N1 - N2)/(N1 - N3).
+A step is a group of four repeats j = 0 to 3 of three discharges at m1 = r, m2 = floor((3r + j)/4) and m3 = floor((2r + j)/4), so that the codes of a group sum to exactly 4r, 3r and 2r. Odd repeats run the three discharges in reverse order, so that a drift linear over a group cancels. C1 and C2 trade roles on alternate groups. A step runs 2^i groups, i from 1 to 9, chosen from its first n1 so that the accumulated N1 reaches 2^17 counts. Repeat q = 4g + j takes the phase (bitrev_i(g) + j/4)/2^i of a clock from the calibrated taps, so that the crossings of a step spread evenly over a clock. The counts are summed in 26-bit accumulators, and (N1 - N2)·4096 is compared with target·(N1 - N3). The ratio falls as r rises, so a larger left side keeps the trial bit. A trial with no crossing counts as r too small, and an overflow ends the search with error.
 
-The stack width is 2^sel units, where leg k of the stack is enabled while k <= sel and the discharge runs. Every leg connects through a pfet switch (W = 0.5 um a unit, its n-well on the node) whose gate inverter runs on a local rail vg of about 1.1 V, made from one unit of the bias current and two nfet diodes, so that the switch edges put the same charge on the node at every supply. The select is set per die at 1.8 V and 35 C so that the crossing at code 512 lies nearest 125 us. A unit is three pfet_01v8 of W = 0.5 um and L = 0.15 um in parallel, in series with three more, each group in its own n-well with its body on its own source. The threshold is vdd/10.
+Before a search, and on entering test mode, the logic calibrates the tapped line. With every leg off and the node cleared it raises run for one tap at a time and samples run_d at the first and second clock edges. Two binary searches of nine trials find the first tap whose delay passes one clock (k_T) and the first that passes two (k_2T), in 376 clocks. A phase f of a clock then uses tap k_T + round(f·(k_2T - k_T)). The calibration fails, and the search ends with done and error, when k_T is 0, k_2T is the last tap or k_2T is not above k_T.
+
+The stack width is 2^sel units, leg k being enabled while k <= sel. Every leg connects through a pfet switch (W = 0.5 um a unit, its n-well on the node) whose gate inverter runs on a local rail of about 1.1 V made from one unit of the bias current and two nfet diodes. A unit is three pfet_01v8 of W = 0.5 um and L = 0.15 um in parallel, in series with three more, each group in its own n-well with its body on its own source. The logic can lower the width within a step when the first n1 is shorter than N1_MIN (a parameter, 0 by default), since the ratio is free of the current scale.
+
+Test mode and trim
+------------------
+
+While test_en is high the logic runs single discharges at test_code, one after another, at the select on the sel pins. count holds the raw count of the last discharge, done is high once a result is in, and error flags a discharge with no crossing or an overflow. Entering test mode aborts a search. Leaving it returns the logic to idle until the next start.
+
+At production test, at 1.8 V and 35 C, the count at code 512 with sel = 7 sets the select: the widest select whose count stays near the target crossing of 125 us (2000 counts), taking the binary leg widths. The trim target is then set so that the search returns the r that a reference measurement of Vr asks for. One step of target moves Vr by about 0.2%.
 
 Core pins
 ---------
@@ -41,24 +52,27 @@ Core pins
      - clears the node and every leg and mid node to ground
    * - conn
      - in
-     - connects the accumulating capacitor to the node, after the phase tap
-   * - phase[3:0]
+     - connects the accumulating capacitor to the node
+   * - run
      - in
-     - phase tap of conn
+     - starts the legs, through the tapped line
+   * - phase[8:0]
+     - in
+     - tap of the line, 384 taps (codes past 383 give one coarse step more than tap 383)
    * - leg_en[7:0]
      - in
-     - stack legs, a thermometer of sel while the discharge runs
+     - stack legs, a thermometer of the select
    * - det
      - out
      - high while the node is above the threshold
-   * - conn_d
+   * - run_d
      - out
-     - conn after the phase tap, for the logic
+     - run after the selected tap, for the calibration
 
-Every core input passes through two of the core's own inverters on vdd.
+Every core input passes through two of the core's own inverters on vdd, and each leg starts on its enable and run_d through a NAND and an inverter.
 
-Logic of a step
----------------
+Logic ports
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -78,52 +92,61 @@ Logic of a step
    * - start
      - in
      - 1
-     - starts a step
-   * - r
-     - in
-     - 10
-     - the step's code
-   * - group_log2
-     - in
-     - 3
-     - 2^group_log2 groups of four repeats
+     - starts a search
    * - sel
      - in
      - 3
-     - stack width
-   * - det
+     - stack width 2^sel units, set at test
+   * - target
      - in
-     - 1
-     - from the core, synchronised by two flops
-   * - rst, set, dac_bit, share, clr, conn, phase, leg_en
+     - 12
+     - rho* = target/4096
+   * - test_en, test_code
+     - in
+     - 1, 10
+     - test mode: discharges at test_code
+   * - det, run_d
+     - in
+     - 1, 1
+     - from the core, each synchronised by two flops
+   * - r
      - out
-     - 1 to 8
-     - core drive; leg_en is the thermometer of sel from 16 clocks after conn to the end of the discharge
-   * - swap
+     - 10
+     - the virtual reference
+   * - done, error
      - out
-     - 1
-     - the DAC roles, the parity of the group, moved only while rst is high
-   * - n1, n2, n3
-     - out
-     - 26
-     - accumulated counts
+     - 1, 1
+     - search finished (or test result in); overflow, failed calibration, or in test mode no crossing or overflow
    * - count
      - out
      - 16
-     - count of the last discharge
-   * - busy, done
+     - raw count of the last discharge
+   * - rst, set, dac_bit, share, swap, clr, conn, run, phase, leg_en
      - out
-     - 1, 1
-     - step running, one-clock pulse at its end
-   * - overflow, no_crossing
-     - out
-     - 1, 1
-     - the step ended on a saturated count or on a discharge with no crossing
+     - 1 to 9
+     - core drive
+
+Conditions
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - supply
+     - 1.62 to 1.98 V, shared by core and logic
+   * - temperature
+     - 0 to 70 C
+   * - clock
+     - 16 MHz
+   * - corners
+     - tt at 1.8 V and 27 C, ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C, res and cap low)
 
 Figures
 -------
 
-The figures are from the CI run of 2026-12-22 at commit d949b09 on a clean clone (``signoff run signoff/mitdrop.toml``), in which the DAC and the stack are extracted from their layouts (capacitance only) and the other leaves are schematics with estimated wire loads. At ss_cold a step needs about 420,000 clocks, more than the step bench simulates.
+The transistor figures are from the CI run of 2026-12-23 at commit da9fe65 on a clean clone (``signoff run signoff/mitdrop.toml``), in which the DAC and the stack are extracted from their layouts (capacitance only) and the other leaves are schematics with estimated wire loads. The model figures are from ``make model-sim`` at tt (2026-12-23, commit da9fe65), which builds the model from the same extracted blocks. Rows that are not met are listed in ``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -133,57 +156,107 @@ The figures are from the CI run of 2026-12-22 at commit d949b09 on a clean clone
      - ss_cold
      - ff_hot
      - limit
+     - source
    * - counter ratio against crossing-time ratio, one group
-     - 0.015%
-     - not simulated
-     - 0.002%
+     - 0.0064%
+     - not simulated (about 420,000 clocks)
+     - 0.0014%
      - 1%
+     - extracted
    * - analog current over the step
-     - 2.72 uA
+     - 2.75 uA
      - not simulated
-     - 4.81 uA
+     - 5.44 uA
      - 8 uA at tt
+     - extracted
    * - charge-sharing gain g at conn
      - 0.869
      - not simulated
-     - 0.851
+     - 0.852
      -
-   * - span of the 16 phase taps
-     - 1.55 clocks
-     - 2.32 clocks
-     - 1.17 clocks
-     - at least 1 clock
-   * - bias start from a 10 us ramp
-     - 7.80 us
-     - 9.06 us
-     - 5.41 us
-     - 15 us
-   * - select set at 1.8 V and 35 C (cross bench)
-     - 4
-     - 7
-     - 2
-     -
+     - extracted
+   * - crossing time rising over codes 288 to 512, at 0 and 70 C and 1.62 and 1.98 V
+     - 7 of 7
+     - 7 of 7
+     - 7 of 7
+     - 7 of 7
+     - extracted
    * - crossing at code 512, 70 C and 1.98 V
      - 19.3 us
      - 10.6 us
      - 21.4 us
      - 25 us to 4 ms
+     - extracted
    * - crossing at code 512, 0 C and 1.62 V
      - 2170 us
      - 2252 us
      - 1314 us
      - 25 us to 4 ms
+     - extracted
    * - DAC DNL at the major carries, worst of 30 seeds
-     - 0.68 LSB
-     - 0.65 LSB
-     - 0.70 LSB
+     - within 0.70 LSB at every corner
+     -
+     -
      - 1 LSB
-   * - node ratio change through S, worse role (node bench, study netlists of the same devices, schematic)
-     - 0.137 %/V
-     - 0.075 %/V
-     - 0.109 %/V
-     - 0.35 %/V
+     - extracted
+   * - detector offset sigma, 50 seeds
+     - 2.03 mV
+     -
+     -
+     - 3 mV
+     - schematic
+   * - bias start from a 10 us ramp
+     - 7.80 us
+     - 9.06 us
+     - 5.41 us
+     - 15 us
+     - schematic
+   * - taps a clock (phase line)
+     - 111.5
+     - 75.9
+     - 144.8
+     - at least 64 at ss, 70 C, 1.62 V (71.8)
+     - schematic
+   * - line regulation of Vr, full search, 1.62 to 1.98 V
+     - 3.16, 2.26 and 3.07 %/V at 0, 27 and 35 C
+     - not measured
+     - not measured
+     - 1.5 %/V
+     - model
+   * - model against transistors, crossing at code 512
+     - 0.003 to 0.025% (0 to 35 C)
+     - 0.065% (0 C)
+     - 0.087% (70 C)
+     - 3%
+     - model
+   * - logic bench failures, unknown outputs after reset
+     - 0, 0
+     -
+     -
+     - 0, 0
+     - RTL
+   * - routed logic, worst slack slow and fast, route violations
+     - 0.391 ns, 0.093 ns, 0
+     -
+     -
+     - 0, 0, 0
+     - sky130hd flow
 
-The detector's offset sigma is 2.03 mV over 50 seeds at tt (limit 3 mV). The DAC's C1 to C2 ratio error lies between -0.02% and 0.17% over the seeds and the two roles, and the roles trade on alternate groups so that it cancels to first order in the accumulated counts.
+The model is not measured at ss_cold and ff_hot. At ss with all 128 units enabled the step of the node at the legs' start grows to about a fifth of the start, and the model's straight line of that step in the start put the crossing of code 220 18.7% late against the transistors, while at tt it agreed within 0.1%. On the extracted blocks the node's ratio changes by 0.30% between 1.62 and 1.98 V at matched starts (tt, 35 C), about 1.4 %/V of Vr, which is the largest term of the line regulation. A full search at tt takes 532 ms at 0 C, 442 ms at 27 C and 394 ms at 35 C at the longest over the supply range (model).
 
-The detector's noise has not been estimated yet.
+The detector's noise is an estimate from .noise on the schematic at the trip point, because ngspice has no periodic noise analysis and its devices are silent in transient. Integrated from 1 Hz (100 Hz) to the detector's bandwidth of 315 kHz it is 69.9 (69.6) uV rms input-referred at tt and 27 C, 56.9 uV at ss_cold and 122.4 uV at ff_hot (``benches/noise.sp``). The plan allowed 10 uV rms above 1/(step time), and the effect of this noise on the ratio after the averaging of a step has not been estimated.
+
+Plots
+-----
+
+.. image:: crossing_time.png
+
+.. image:: vr_supply.png
+
+.. image:: r_temperature.png
+
+.. image:: mitdrop_dac_layout.png
+
+.. image:: mitdrop_stack_layout.png
+
+The crossing-time plot is drawn by ``python3 doc/plots.py`` from the cross bench runs of the CI run above, the plots of Vr and r from the model runs of ``make model-sim`` at tt (2026-12-23, commit da9fe65), and the layouts by ``make layout-png``. The searches at 70 C end above code 512, outside the model's recorded trajectory, and are not drawn.

@@ -309,3 +309,6 @@ The co-simulation's output lag defeats the tap calibration
 
 A trial whose lowest start trips at the legs' start misleads the search
    The model bench at tt and 0 C (runs of 2026-12-23, make model-sim) returned r of 242 to 249 from 1.62 to 1.80 V, where the same model with exact times gave 305 to 339. In the trial r = 256 the lowest code, 128, starts about 19 mV above the threshold at 1.70 V, and the step at the legs' start takes the node below it, so det falls 19 clocks after conn. The logic takes that count as a crossing, the ratio of the trial comes out small, and the trial bit is dropped. Above 1.80 V the start clears the step and the searches agree. A discharge that ends within a few clocks of the legs' start carries no count of the stack, so the logic is to take it as no crossing (r too small), and the model bench is to be run again with that change.
+
+Code 768 as the model's top start
+   At 70 C the searches reach r above 512 (up to 544 at tt and 1.62 V), beyond the recorded trajectory from code 512. A trial run with the trajectory from code 768 and the step fitted at codes 512, 384 and 256 put the start of code 768 off the straight line of the other starts (the conn nfet no longer passes it fully at 1.62 V), and once that start was left out of the line the model's line regulation at tt and 27 C moved from 2.26 to 4.53 %/V, with no transistor run to show which is right. The model bench keeps code 512 as its top start, the setting that six transistor discharges checked at tt and 35 C, and r above 512 lies outside its table.

@@ -1,8 +1,4 @@
-"""Datasheet plots from a signoff run folder: python3 doc/plots.py build/signoff/mitdrop doc
-
-Reads the cross bench's command logs (crossing time against code) and the model bench's
-harness.txt (r and Vr against supply), writes SVG and turns it into PNG with ImageMagick.
-"""
+# usage: python3 doc/plots.py RUN_FOLDER doc (a signoff run folder, or build/model/CORNER)
 
 import glob
 import math
@@ -11,9 +7,9 @@ import re
 import subprocess
 import sys
 
-WIDTH, HEIGHT = 560, 360
-LEFT, RIGHT, TOP, BOTTOM = 70, 20, 30, 50
-COLOURS = ["#1f4e9c", "#c0392b", "#27864a", "#8e44ad", "#d68910", "#555555"]
+WIDTH, HEIGHT = 720, 360
+LEFT, RIGHT, TOP, BOTTOM = 70, 200, 30, 50
+COLOURS = ["#1f4e9c", "#c0392b", "#27864a", "#8e44ad", "#d68910", "#555555", "#17a2b8", "#e377c2", "#7f7f00", "#8c564b", "#00008b", "#ff7f0e"]
 
 
 def ticks(low, high, count=5):
@@ -30,6 +26,15 @@ def ticks(low, high, count=5):
         values.append(round(value, 10))
         value += step
     return values
+
+
+def segment(xa, ya, xb, yb, colour, width):
+    # ImageMagick's own SVG renderer draws every stroke black, so lines are thin filled polygons
+    length = math.hypot(xb - xa, yb - ya) or 1.0
+    nx, ny = -(yb - ya) / length * width / 2, (xb - xa) / length * width / 2
+    points = " ".join(f"{x:.1f},{y:.1f}" for x, y in
+                      ((xa + nx, ya + ny), (xb + nx, yb + ny), (xb - nx, yb - ny), (xa - nx, ya - ny)))
+    return f'<polygon points="{points}" style="fill:{colour}"/>'
 
 
 def plot(path, title, xlabel, ylabel, series, logy=False):
@@ -66,18 +71,18 @@ def plot(path, title, xlabel, ylabel, series, logy=False):
 
     # axes and grid
     x0, x1, y0, y1 = LEFT, WIDTH - RIGHT, HEIGHT - BOTTOM, TOP
-    parts.append(f'<line x1="{x0}" y1="{y0}" x2="{x1}" y2="{y0}" style="stroke:black;stroke-width:1"/>')
-    parts.append(f'<line x1="{x0}" y1="{y0}" x2="{x0}" y2="{y1}" style="stroke:black;stroke-width:1"/>')
+    parts.append(segment(x0, y0, x1, y0, "#000000", 1))
+    parts.append(segment(x0, y0, x0, y1, "#000000", 1))
     for tick in ticks(xlow, xhigh):
         x = px(tick)
-        parts.append(f'<line x1="{x}" y1="{y0}" x2="{x}" y2="{y1}" style="stroke:#dddddd;stroke-width:1"/>')
+        parts.append(segment(x, y0, x, y1, "#d0d0d0", 1))
         parts.append(f'<text x="{x}" y="{y0 + 16}" text-anchor="middle" {font} font-size="11">{tick:g}</text>')
     for tick in ticks(ylow, yhigh):
         value = 10 ** tick if logy else tick
         if logy and abs(tick - round(tick)) > 1e-9:
             continue
         y = py(value)
-        parts.append(f'<line x1="{x0}" y1="{y}" x2="{x1}" y2="{y}" style="stroke:#dddddd;stroke-width:1"/>')
+        parts.append(segment(x0, y, x1, y, "#d0d0d0", 1))
         parts.append(f'<text x="{x0 - 6}" y="{y + 4}" text-anchor="end" {font} font-size="11">{value:g}</text>')
 
     # series, drawn as segments because ImageMagick's renderer skips unfilled paths
@@ -85,18 +90,17 @@ def plot(path, title, xlabel, ylabel, series, logy=False):
         colour = COLOURS[index % len(COLOURS)]
         points = sorted(points)
         for (xa, ya), (xb, yb) in zip(points, points[1:]):
-            parts.append(f'<line x1="{px(xa):.1f}" y1="{py(ya):.1f}" x2="{px(xb):.1f}" y2="{py(yb):.1f}" '
-                         f'style="stroke:{colour};stroke-width:2"/>')
+            parts.append(segment(px(xa), py(ya), px(xb), py(yb), colour, 2))
         for x, y in points:
             parts.append(f'<circle cx="{px(x):.1f}" cy="{py(y):.1f}" r="2.5" style="fill:{colour}"/>')
-        parts.append(f'<text x="{x0 + 10}" y="{y1 + 14 + 14 * index}" {font} font-size="11" '
-                     f'style="fill:{colour}">{name}</text>')
+        parts.append(f'<text x="{x1 + 10}" y="{y1 + 10 + 14 * index}" {font} font-size="11" '
+                     f'fill="{colour}">{name}</text>')
     parts.append('</svg>')
 
     svg = path[:-4] + ".svg"
     with open(svg, "w") as handle:
         handle.write("\n".join(parts))
-    subprocess.run(["convert", svg, path], check=True)
+    subprocess.run(["convert", svg, "-colors", "32", path], check=True)
     os.remove(svg)
 
 
@@ -143,10 +147,11 @@ def main():
     vr = []
     by_corner = {}
     for point, (searches, temperature) in runs.items():
-        if not searches or temperature is None:
+        # a search that ends above code 512 has left the model's recorded trajectory
+        if not searches or temperature is None or max(r for _, r in searches) > 512:
             continue
         corner = point.split("_temp_")[0]
-        if corner == "tt" and temperature in (0.0, 35.0, 70.0):
+        if corner == "tt" and temperature in (0.0, 27.0, 35.0, 70.0):
             vr.append((f"tt, {temperature:g} C", [(vdd, 1e3 * r * vdd / 1024) for vdd, r in searches]))
         nearest = min(searches, key=lambda item: abs(item[0] - 1.8))
         by_corner.setdefault(corner, []).append((temperature, nearest[1]))
