@@ -312,3 +312,12 @@ A trial whose lowest start trips at the legs' start misleads the search
 
 Code 768 as the model's top start
    At 70 C the searches reach r above 512 (up to 544 at tt and 1.62 V), beyond the recorded trajectory from code 512. A trial run with the trajectory from code 768 and the step fitted at codes 512, 384 and 256 put the start of code 768 off the straight line of the other starts (the conn nfet no longer passes it fully at 1.62 V), and once that start was left out of the line the model's line regulation at tt and 27 C moved from 2.26 to 4.53 %/V, with no transistor run to show which is right. The model bench keeps code 512 as its top start, the setting that six transistor discharges checked at tt and 35 C, and r above 512 lies outside its table.
+
+The detector's noise is seven times the plan's
+   The .noise estimate at the detector's trip point (schematic, benches/noise.sp, run of 2026-12-23 on a copy of the configuration) gave 69.9 uV rms at tt from 1 Hz to its 315 kHz bandwidth, 56.9 uV at ss_cold and 122.4 uV at ff_hot, against 10 uV rms in the plan. Channel noise of the nfet load mirror dominates, then the input pair, then the divider. The effect on the ratio after the averaging of a step was not estimated, and the detector is unchanged.
+
+The CI passed its CPU budget
+   With the 384-tap phase line in the whole circuit the step bench took 71 CPU-minutes (33 at tt, 25 at ff_hot, 13.5 for the probe at ss_cold alone), and the flow and the longer logic tests added about 15, so the CI runs of 2026-12-23 took 232 and 250 CPU-minutes against about 180. The model bench was kept out of the configuration for the same reason. The ss_cold probe, which only finds that the step is too long to simulate, and the cross bench's full-conversion select probe are the first candidates to cut.
+
+A settling run ended just short of its reading
+   The model bench read each settling run at its own stop time, which the deck writes rounded to four digits, so at ff_hot the last point fell a few picoseconds short and the bench stopped with "outside the record". The runs now stop 2% after the reading.

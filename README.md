@@ -44,11 +44,11 @@ Every figure below is from the CI run of 2026-12-23 at commit da9fe65 (`.ci/run`
 | mitdrop_dac dnl | DRC clean, LVS match, SIGNOFF PASS | extracted | 1 LSB | met |
 | mitdrop_stack cross_monotonic | 7 of 7 at every corner, supply and temperature, stack alone; DRC clean, LVS match, SIGNOFF PASS | extracted | 7 | met |
 
-The model bench (`benches/model.tcl`) builds the model's tables at the corner and temperature from runs of the extracted DAC and stack with the schematic detector, bias, divider and phase line: the DAC alone in both roles at 1.62, 1.8 and 1.98 V, the phase line at its first and last tap, one discharge from code 512 at each supply and short runs from codes 384 and 256 until the legs' mid nodes have settled. It then runs the model with the real logic in Verilator, a full search at each supply from 1.62 to 1.98 V in 20 mV steps, one search on a supply rising at 0.1 V/s, and searches with exact times in which a bench switch takes out one term (an ideal DAC, a node free of the supply). At tt and 35 C the model's crossing times agree with six full discharges on the extracted blocks within 0.1% (design notes). The detector's noise, estimated from .noise at its trip point on the schematic (`benches/noise.sp`), is 69.9 uV rms at tt from 1 Hz to its 315 kHz bandwidth (56.9 at ss_cold, 122.4 at ff_hot), against the 10 uV rms of the plan, and its effect on the ratio after the averaging of a step is not estimated.
+The model bench (`benches/model.tcl`) builds the model's tables at the corner and temperature from runs of the extracted DAC and stack with the schematic detector, bias, divider and phase line: the DAC alone in both roles at 1.62, 1.8 and 1.98 V, the phase line at its first and last tap, one discharge from code 512 at each supply and short runs from codes 384 and 256 until the legs' mid nodes have settled. It then runs the model with the real logic in Verilator, a full search at each supply from 1.62 to 1.98 V in 20 mV steps, one search on a supply rising at 0.1 V/s, and searches with exact times in which a bench switch takes out one term (an ideal DAC, a node free of the supply). At tt and 35 C the model's crossing times agree with six full discharges on the extracted blocks within 0.1% (design notes). The detector's noise, estimated from .noise at its trip point on the schematic (`benches/noise.sp`, run of 2026-12-23 with `signoff sim` on a copy of the configuration that adds the deck), is 69.9 uV rms at tt from 1 Hz to its 315 kHz bandwidth (56.9 at ss_cold, 122.4 at ff_hot), against the 10 uV rms of the plan, and its effect on the ratio after the averaging of a step is not estimated.
 
 The cross bench runs at reltol 1e-4, abstol 1e-15 A and vntol 1 nV and ends each run at its crossing. The node bench runs at reltol 1e-5, abstol 1e-15 A, vntol 1 nV and chgtol 1e-18 C, the setting that a tolerance study (doc/design_notes.rst) found within 0.004% of the ratio at reltol 1e-6 and 15 ns steps, and it refuses netlists whose stacks hold more than 4000 device instances, because on the extracted stack one corner takes more than an hour of CPU. The step bench runs at the default tolerances with a one-clock step, for one group of four repeats with the select chosen by a first discharge so that the crossing lies between 200 and 400 us, and it does not simulate a step of more than 200,000 clocks. The charge-sharing gain g at conn was 0.869 at tt and 0.851 at ff_hot.
 
-In the work of 2026-12-22, figures that decided a row were rerun at tighter settings with a copy of the configuration at reltol 1e-5 (`build/tight/mitdrop.toml`, not committed). bias_startup moved from 9.06 to 9.01 us at ss_cold, phase_span from 1.169 to 1.165 clocks at ff_hot, and detector_offset not at all at tt (2.027 mV). dac_dnl at ff_hot with 30 seeds, a true 20 ns maximum step and reltol 1e-5 gave a worst of 0.706 LSB against 0.700, and no seed moved by more than 0.012 LSB. node_supply moved from 0.137 to 0.134 %/V at tt and stayed at 0.109 %/V at ff_hot at reltol 1e-6 and 15 ns steps (study netlists), and ss_cold was not rerun. cross_monotonic's step between codes 480 and 512 moved by 0.5% from reltol 1e-4 to 1e-5 on the schematic at ss_cold, 0 C and 1.62 V, and was not rerun tighter on the extracted blocks. step_typical moved from 0.015% to 0.041% and analog_current from 2.723 to 2.727 uA at tt, while the counter ratio itself moved from 0.1957 to 0.1968.
+The figures that are new in the CI run at da9fe65 were not rerun at tighter settings, except the phase line: a copy of the phase bench at reltol 1e-5 at both true extremes gave the same taps a clock within 0.02 and the same tap at two clocks. step_typical (0.0064%, with the new phase line and logic), model_agreement and the model's line regulation have no run at tighter settings. In the work of 2026-12-22, figures that decided a row were rerun at tighter settings with a copy of the configuration at reltol 1e-5 (`build/tight/mitdrop.toml`, not committed). bias_startup moved from 9.06 to 9.01 us at ss_cold, phase_span from 1.169 to 1.165 clocks at ff_hot, and detector_offset not at all at tt (2.027 mV). dac_dnl at ff_hot with 30 seeds, a true 20 ns maximum step and reltol 1e-5 gave a worst of 0.706 LSB against 0.700, and no seed moved by more than 0.012 LSB. node_supply moved from 0.137 to 0.134 %/V at tt and stayed at 0.109 %/V at ff_hot at reltol 1e-6 and 15 ns steps (study netlists), and ss_cold was not rerun. cross_monotonic's step between codes 480 and 512 moved by 0.5% from reltol 1e-4 to 1e-5 on the schematic at ss_cold, 0 C and 1.62 V, and was not rerun tighter on the extracted blocks. step_typical moved from 0.015% to 0.041% and analog_current from 2.723 to 2.727 uA at tt, while the counter ratio itself moved from 0.1957 to 0.1968.
 
 That CI run took 53 minutes of wall time on 8 cores and 250 CPU-minutes in all, with the model bench running beside it at low priority (the run at b9b77e1 took 48 minutes and 232 CPU-minutes), from `/usr/bin/time -v` of `.ci/run`. This is over the 180 CPU-minutes that fit the 120-minute limit on 2 cores, and it is listed in `signoff/pending`. From the run's logs, the cross bench took 75.6 CPU-minutes and the step bench 71 (33 at tt, 25 at ff_hot and 13.5 for the probe at ss_cold, whose step is then not simulated).
 
