@@ -45,18 +45,9 @@ foreach name $listed {
     }
 }
 
-# one discharge, which ends where the node falls through the threshold; returns the crossing
-# time, or an empty string when the node never crosses within the window
-set cpu 0.0
-set runs 0
-proc discharge {name code select supply moved window step} {
-    global folder header netlist start cpu runs divider
-    set data [file join $folder $name.txt]
-    set halt [expr {$start eq "dac" ? "v(vth)" : [format %.6f [expr {$divider * $supply}]]}]
-    set text [cross::deck "cross $name" $header $netlist $code $select $window $data $moved $start {} $step $halt]
-    lassign [cross::simulate $folder $name $text $data] table used
-    set cpu [expr {$cpu + $used}]
-    incr runs
+# crossing time of one discharge, or an empty string when the node never crossed within the window
+proc crossing {name table supply window} {
+    global start divider
     set last [lindex [dict get $table time] end]
     if {$start eq "dac"} {
         set status [catch {cross::crossing_time $table $supply} time]
@@ -73,6 +64,23 @@ proc discharge {name code select supply moved window step} {
     return $time
 }
 
+# discharges from the given codes in one ngspice process, each ending where the node falls
+# through the threshold; returns their crossing times, empty where the node never crossed
+set cpu 0.0
+set runs 0
+proc discharges {name codes select supply moved window step} {
+    global folder header netlist start cpu runs divider
+    set halt [expr {$start eq "dac" ? "v(vth)" : [format %.6f [expr {$divider * $supply}]]}]
+    set datas [lmap code $codes {file join $folder ${name}_$code.txt}]
+    set repeats [lmap code [lrange $codes 1 end] data [lrange $datas 1 end] {list $code $data $supply}]
+    set text [cross::deck "cross $name" $header $netlist [lindex $codes 0] $select $window \
+        [lindex $datas 0] $moved $start {} $step $halt $repeats]
+    lassign [cross::session $folder $name $text $datas] tables used
+    set cpu [expr {$cpu + $used}]
+    incr runs
+    return [lmap code $codes table $tables {crossing ${name}_$code $table $supply $window}]
+}
+
 # window for an expected crossing time
 proc window {expected} {
     set conn [dict get [cross::sequence 512] conn_time]
@@ -82,7 +90,7 @@ proc window {expected} {
 # select at 1.8 V and 35 C from one discharge at the widest select, scaled by the legs'
 # binary widths, as a production test sets it from one raw count
 set moved {".temp 35" ".param vdd=1.8"}
-set widest [discharge select7 512 7 1.8 $moved [window 200e-6] [expr {200e-6 / 1600}]]
+set widest [lindex [discharges select7 512 7 1.8 $moved [window 200e-6] [expr {200e-6 / 1600}]] 0]
 if {$widest eq {}} {
     error "select 7 gave no crossing at 1.8 V and 35 C within [format %.0f [expr {[window 200e-6] * 1e6}]] us"
 }
@@ -95,33 +103,18 @@ puts stderr "$corner: select $select, [format %.1f [expr {$predicted * 1e6}]] us
 set temperature [setting SIGNOFF_TEMP]
 set expected [expr {$predicted * ($temperature < 35 ? 13.0 : $temperature > 35 ? 1 / 9.0 : 1.0)}]
 
-# code 512 first, on a window that grows until the node crosses; every code then runs at
-# the same step, so that the step's error is common to the eight crossings; steps of 6 and
-# 50 ns gave the same steps between codes within 1% at ff_hot, 70 C and 1.98 V
-set t512 {}
-while {$t512 eq {}} {
-    set step [expr {max(50e-9, $expected / 1600)}]
-    set span [expr {min($stop, [window $expected])}]
-    set t512 [discharge code512 512 $select $vdd {} $span $step]
-    if {$t512 eq {} && $span >= $stop} {
-        error "code 512: the node did not cross vth within [format %.1f [expr {$stop * 1e6}]] us"
-    }
-    set expected [expr {$expected * 4}]
-}
-set span [window [expr {0.4 * $t512}]]
-set crossings {}
-foreach code $codes {
-    if {$code == 512} {
-        set time $t512
-    } else {
-        set time [discharge code$code $code $select $vdd {} $span $step]
-    }
+# every code in one process at the same step, so that the step's error is common to the eight
+# crossings; steps of 6 and 50 ns gave the same steps between codes within 1% at ff_hot, 70 C
+# and 1.98 V. Each discharge ends at its crossing, so the window only bounds a miss.
+set step [expr {max(50e-9, $expected / 1600)}]
+set crossings [discharges codes $codes $select $vdd {} $stop $step]
+foreach code $codes time $crossings {
     if {$time eq {}} {
-        error "code $code: the node did not cross vth within [format %.1f [expr {$span * 1e6}]] us"
+        error "code $code: the node did not cross vth within [format %.1f [expr {$stop * 1e6}]] us"
     }
-    lappend crossings $time
     puts stderr "code $code: [format %.3f [expr {$time * 1e6}]] us"
 }
+set t512 [lindex $crossings [lsearch $codes 512]]
 puts stderr "$corner: $runs ngspice runs, cpu [format %.1f $cpu] s"
 
 puts "rising_steps = [cross::rising_steps $crossings]"

@@ -257,4 +257,26 @@ test deck-8 {the stack takes pbias, from the real bias or from a kit mirror unit
         [llength [regexp -all -inline -line {^xbiasr\d .*res_high_po} $plate]]
 } -result {1 1 0 1 1 3}
 
+test deck-9 {further codes reuse the process: the bit source changes in volts, and the saves and the halt come back} -body {
+    set deck [cross::deck "cross test" header.spice cells.spice 512 4 1e-3 a.txt {} dac {} 5e-7 v(vth) \
+        {{3 b.txt 1.8}}]
+    set tail [string range $deck [string first "destroy all" $deck] end]
+    list [regexp -line {^alter @vbit\[pwl\] = \[ 0 1\.8 1\.937500e-06 1\.8 1\.938500e-06 1\.8 2\.937500e-06 1\.8 2\.938500e-06 0 } $tail] \
+        [regexp -line {^delete all$} $tail] \
+        [regexp -line {^save v\(node\) v\(vth\) v\(conn\) v\(armed\)$} $tail] \
+        [regexp -line {^stop when v\(armed\) gt 0\.5 when v\(node\) lt v\(vth\)$} $tail] \
+        [regexp -line {^tran 5\.000e-07 1\.0000e-03 0 5\.000e-07$} $tail] \
+        [regexp -line {^wrdata b\.txt v\(node\) v\(vth\) v\(conn\)$} $tail]
+} -result {1 1 1 1 1 1}
+
+test deck-10 {a further stack-alone code moves the start source} -body {
+    set deck [cross::deck "cross test" header.spice cells.spice 512 4 1e-3 a.txt {} plate {} {} 0.18 \
+        {{256 b.txt 1.8}}]
+    regexp -line {^alter @vstart\[dc\] = 0\.45$} $deck
+} -result 1
+
+test deck-11 {the pwl points follow the steps, as expressions or as volts} -body {
+    list [cross::points {{0 0} {1e-6 1}}] [cross::points {{0 1} {1e-6 0}} 1.62]
+} -result {{0 {{0*vdd}} 1.000000e-06 {{0*vdd}} 1.001000e-06 {{1*vdd}}} {0 1.62 1.000000e-06 1.62 1.001000e-06 0}}
+
 cleanupTests

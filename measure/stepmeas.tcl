@@ -97,7 +97,8 @@ proc stepmeas::step {values {suffix ""}} {
     if {[dict exists $values step_clock_limit$suffix]} {
         set estimate [lindex [dict get $values step_clock_estimate$suffix] 0]
         set limit [lindex [dict get $values step_clock_limit$suffix] 0]
-        error "the step was not simulated: it needs about $estimate clocks, over the bench's limit of $limit"
+        set about [expr {[dict exists $values probe_stopped$suffix] ? "more than" : "about"}]
+        error "the step was not simulated: it needs $about $estimate clocks, over the bench's limit of $limit"
     }
     foreach name {count code} {
         if {![dict exists $values $name$suffix]} {

@@ -133,4 +133,10 @@ test stepmeas-28 "a step over the clock limit fails with both figures" -body {
     stepmeas::step $values
 } -returnCodes error -result {the step was not simulated: it needs about 516000 clocks, over the bench's limit of 200000}
 
+test stepmeas-29 "a stopped probe gives a lower bound" -body {
+    set values [dict create step_clock_estimate 200004 step_clock_limit 200000 probe_stopped 1 \
+        count {10 9 8} code {8 6 4} tconn {0 1 2} tcross {0.5 1.5 2.5}]
+    stepmeas::step $values
+} -returnCodes error -result {the step was not simulated: it needs more than 200004 clocks, over the bench's limit of 200000}
+
 cleanupTests

@@ -28,7 +28,9 @@ module mitdrop_cosim #(
     int clock_limit = 0;
     longint clock_estimate;
     bit probing = 1'b0;
+    bit probe_done = 1'b0;
     int probe_count;
+    int probe_bound;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -65,6 +67,9 @@ module mitdrop_cosim #(
         return choice;
     endfunction
 
+    always @(posedge logic_top.sequencer.done)
+        if (probing) probe_done = 1'b1;
+
     // reset, an optional probe at the widest select, then one step
     initial begin
         finished = 1'b0;
@@ -75,8 +80,13 @@ module mitdrop_cosim #(
             sel = 3'd7;
             @(negedge clk) start = 1'b1;
             @(negedge clk) start = 1'b0;
-            @(posedge logic_top.sequencer.done);
+
+            // a probe whose count alone puts the step over the limit ends there
+            probe_bound = clock_limit / (12 * (1 << group_value)) - 200;
+            while (!probe_done && !(clock_limit > 0 && count > probe_bound))
+                @(posedge clk or posedge logic_top.sequencer.done);
             #1 probe_count = count;
+            if (!probe_done) $display("probe_stopped%s = 1", NAME);
             @(negedge clk) rst_n = 1'b0;
             repeat (20) @(negedge clk);
             rst_n = 1'b1;

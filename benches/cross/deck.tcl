@@ -3,17 +3,28 @@ namespace eval cross {
     variable edge 1e-9
 }
 
+# points of a piecewise-linear source from a list of {time level} steps, levels in units of vdd,
+# as parameter expressions or, given the supply, as numbers
+proc cross::points {steps {supply {}}} {
+    variable edge
+    set points {}
+    set previous {}
+    foreach step $steps {
+        lassign $step time level
+        set value [expr {$supply eq {} ? "{$level*vdd}" : [format %.6g [expr {$level * $supply}]]}]
+        if {$previous eq {}} {
+            lappend points 0 $value
+        } else {
+            lappend points [format %.6e $time] $previous [format %.6e [expr {$time + $edge}]] $value
+        }
+        set previous $value
+    }
+    return $points
+}
+
 # piecewise-linear source text from a list of {time level} steps, levels in units of vdd
 proc cross::pwl {steps} {
-    variable edge
-    set previous "{[lindex $steps 0 1]*vdd}"
-    set points [list 0 $previous]
-    foreach step [lrange $steps 1 end] {
-        lassign $step time level
-        lappend points [format %.6e $time] $previous [format %.6e [expr {$time + $edge}]] "{$level*vdd}"
-        set previous "{$level*vdd}"
-    }
-    return "pwl([join $points { }])"
+    return "pwl([join [cross::points $steps] { }])"
 }
 
 # times of the reset, ten LSB-first bits and conn, in clocks
@@ -58,8 +69,10 @@ proc cross::kit_bias {} {
 # one discharge deck; start is dac (the DAC sets the node through its conn switch, the detector,
 # bias and divider load it) or plate (the stack alone on kit MIM units, precharged through a kit
 # nfet, with a kit pfet of the detector pair's size as its load)
+# repeats: further discharges in the same ngspice process, each {code data supply}; only the
+# start changes between them, and each transient begins from its own operating point
 proc cross::deck {title header netlist code select stop data {moved {}} {start dac}
-        {vectors {}} {step {}} {halt {}}} {
+        {vectors {}} {step {}} {halt {}} {repeats {}}} {
     if {$start ni {dac plate}} {
         error "unknown start: $start"
     }
@@ -128,26 +141,47 @@ proc cross::deck {title header netlist code select stop data {moved {}} {start d
         }
         set halting [list "stop when v(armed) gt 0.5 when v(node) lt $halt"]
     }
-    set control [list "" ".control" "set num_threads=1" "save [join $saved { }]" {*}$halting]
+    set saving "save [join $saved { }]"
+    set control [list "" ".control" "set num_threads=1" $saving {*}$halting]
 
     if {$step eq {}} {
         set step [expr {$stop / 4000.0}]
     }
     set step [format %.3e $step]
-    lappend lines {*}$control \
-        "tran $step [format %.4e $stop] 0 $step" \
+    set analysis "tran $step [format %.4e $stop] 0 $step"
+    lappend lines {*}$control $analysis \
         "set wr_singlescale" "set wr_vecnames" \
-        "wrdata $data $vectors" "quit" ".endc" ".end"
+        "wrdata $data $vectors"
+
+    # the expansion of the extracted stack's subcircuits takes about 24 s of every ngspice
+    # process, so further codes reuse the parsed circuit
+    foreach repeat $repeats {
+        lassign $repeat other other_data supply
+        if {$start eq "dac"} {
+            set points [cross::points [dict get [cross::sequence $other] bit] $supply]
+            set change "alter @vbit\[pwl\] = \[ [join $points { }] \]"
+        } else {
+            set change "alter @vstart\[dc\] = [format %.6g [expr {$other / 1024.0 * $supply}]]"
+        }
+        lappend lines "destroy all" "delete all" $change $saving {*}$halting $analysis "wrdata $other_data $vectors"
+    }
+    lappend lines "quit" ".endc" ".end"
     return [join $lines "\n"]
 }
 
 # runs a deck in folder, which ngspice may litter with model check files; returns the table it
 # wrote and the cpu seconds it took
 proc cross::simulate {folder name text data} {
+    lassign [cross::session $folder $name $text [list $data]] tables used
+    return [list [lindex $tables 0] $used]
+}
+
+# the same for a deck that writes several tables
+proc cross::session {folder name text datas} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set times [file join $folder $name.cpu]
-    file delete -force $data $times
+    file delete -force {*}$datas $times
     set chan [open $deck w]
     puts $chan $text
     close $chan
@@ -161,8 +195,12 @@ proc cross::simulate {folder name text data} {
     if {![regexp {^[0-9.]+\+[0-9.]+$} $used]} {
         error "$times: no cpu time"
     }
-    if {![file exists $data]} {
-        error "ngspice wrote no data for $deck, see $log"
+    set tables {}
+    foreach data $datas {
+        if {![file exists $data]} {
+            error "ngspice wrote no data for $deck at [file tail $data], see $log"
+        }
+        lappend tables [cross::read_table $data]
     }
-    return [list [cross::read_table $data] [tcl::mathop::+ {*}[split $used +]]]
+    return [list $tables [tcl::mathop::+ {*}[split $used +]]]
 }
