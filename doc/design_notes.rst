@@ -319,5 +319,8 @@ The detector's noise is seven times the plan's
 The CI passed its CPU budget
    With the 384-tap phase line in the whole circuit the step bench took 71 CPU-minutes (33 at tt, 25 at ff_hot, 13.5 for the probe at ss_cold alone), and the flow and the longer logic tests added about 15, so the CI runs of 2026-12-23 took 232 and 250 CPU-minutes against about 180. The model bench was kept out of the configuration for the same reason. The ss_cold probe, which only finds that the step is too long to simulate, and the cross bench's full-conversion select probe are the first candidates to cut.
 
+The cross bench expanded its netlist once for every code
+   ngspice spends 14 to 30 CPU-s (with ``rusage all``, depending on the load of the machine) only expanding the kit's device subcircuits of the extracted node chain, about as long as one discharge at 70 C. The cross bench ran each of its nine discharges in a process of its own. It now runs its eight codes in one process, changing the bit source with ``alter`` between transients, each of which starts from its own operating point. At tt, 70 C and 1.98 V the eight crossings came out equal to those of separate runs within 1 ns (19.255 us at code 512), and on one otherwise idle core the shared process took 33 CPU-s a code against 62 CPU-s for a separate run. Device bypass (``.option bypass=1``) saved nothing on the same deck. The step bench's probe at ss_cold also ran its whole discharge of about 43,000 clocks only to find the step too long. It now ends once its count alone puts the step over the bench's limit (about 16,500 clocks), and took 8.6 CPU-minutes instead of 13.5.
+
 A settling run ended just short of its reading
    The model bench read each settling run at its own stop time, which the deck writes rounded to four digits, so at ff_hot the last point fell a few picoseconds short and the bench stopped with "outside the record". The runs now stop 2% after the reading.
