@@ -293,7 +293,102 @@ The node's step at the legs' start depends on the start
    When the legs start, the node steps down by charge sharing with the legs' switches and then with the cleared mid nodes, which settle over about a hundredth of the discharge. The step is 30 mV at code 512 and 19 mV at code 256 (tt, 35 C, 1.62 V), so a start lower than the recorded trajectory's cannot simply join it. The model bench runs codes 384 and 256 until the mid nodes have settled, finds where each joins the trajectory from code 512, and takes the step as a line in the start voltage for each supply.
 
 The extracted node's ratio moves with the supply
-   Six full discharges on the extracted DAC and stack at tt, 35 C and select 4 (codes 440, 330, 220 at 1.62 V and 360, 270, 180 at 1.98 V, role 0, cross bench deck) gave ratios of 0.20124 and 0.20063, 0.30% apart, where the same decks on the schematic netlists gave 0.19028 and 0.19045 (-0.09%). The model from the same corner gave crossing times within 0.1% of the six extracted runs and a ratio change of 0.28%. Through S = -0.57 this is about 1.4 %/V, four times the 0.35 %/V that the budget leaves the node, and it is the largest term of line_regulation in the model (model bench, tt, 35 C). The gain of the charge sharing at conn rises from 0.8851 to 0.8862 between 1.62 and 1.98 V on the extracted blocks, which spreads the starts by 0.13%. Its cause in the extracted netlists was not found in this work.
+   Six full discharges on the extracted DAC and stack at tt, 35 C and select 4 (codes 440, 330, 220 at 1.62 V and 360, 270, 180 at 1.98 V, role 0, cross bench deck) gave ratios of 0.20124 and 0.20063, 0.30% apart, where the same decks on the schematic netlists gave 0.19028 and 0.19045 (+0.09%). The model from the same corner gave crossing times within 0.1% of the six extracted runs and a ratio change of 0.28%. Through S = -0.57 this is about 1.4 %/V, four times the 0.35 %/V that the budget leaves the node, and it is the largest term of line_regulation in the model (model bench, tt, 35 C). The gain of the charge sharing at conn rises from 0.8851 to 0.8862 between 1.62 and 1.98 V on the extracted blocks, which spreads the starts by 0.13%. The change proved to be the simulator's (see "The extracted node's ratio change was the simulator's").
+
+The extracted node's ratio change was the simulator's
+   The six discharges above ran at the cross bench's tolerances (reltol 1e-4, abstol 1e-15 A, vntol 1 nV, default chgtol) with a maximum step of 39.5 ns, and at 1.62 V their crossings were not converged. The maximum step mattered more than reltol. Code 440 crossed at 170.760 us there, against 170.731 us at reltol 1e-5 and at reltol 1e-6, both with a maximum step of 19.75 ns, while codes 330 and 220 moved by 2.5 and 8.5 ns and the crossings at 1.98 V by 1.3 to 6.7 ns. The ratio read from the crossings of fixed levels drifted from 0.20077 at 0.26 V to 0.20148 at 0.165 V at 1.62 V, but held within 0.00003 at 1.98 V and at every tighter setting. In the same runs with the schematic DAC, codes 440 and 220 drifted apart by 19 ns between 0.26 and 0.17 V while every node of the stack and the detector agreed between them within 6 uV at each level, so no state of the circuit carried the drift. The table gives the same six discharges (cross bench deck, tt, 35 C, select 4, role 0) for the four pairings of schematic and extracted blocks. The change is the ratio at 1.98 V over the ratio at 1.62 V, less one.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - DAC
+        - stack
+        - reltol
+        - max step
+        - ratio at 1.62 V
+        - ratio at 1.98 V
+        - change
+      * - extracted
+        - extracted
+        - 1e-4
+        - 39.5 ns
+        - 0.20125
+        - 0.20062
+        - -0.312%
+      * - extracted
+        - extracted
+        - 1e-4
+        - 19.75 ns
+        - 0.20071
+        - 0.20060
+        - -0.057%
+      * - extracted
+        - extracted
+        - 1e-5
+        - 39.5 ns
+        - 0.20074
+        - 0.20059
+        - -0.078%
+      * - extracted
+        - extracted
+        - 1e-5
+        - 19.75 ns
+        - 0.20068
+        - 0.20059
+        - -0.045%
+      * - extracted
+        - extracted
+        - 1e-6
+        - 19.75 ns
+        - 0.20069
+        - 0.20059
+        - -0.048%
+      * - schematic
+        - schematic
+        - 1e-4
+        - 39.5 ns
+        - 0.19028
+        - 0.19046
+        - +0.097%
+      * - schematic
+        - schematic
+        - 1e-5
+        - 19.75 ns
+        - 0.19035
+        - 0.19037
+        - +0.013%
+      * - extracted
+        - schematic
+        - 1e-4
+        - 39.5 ns
+        - 0.19074
+        - 0.19074
+        - +0.001%
+      * - extracted
+        - schematic
+        - 1e-5
+        - 19.75 ns
+        - 0.19079
+        - 0.19066
+        - -0.067%
+      * - schematic
+        - extracted
+        - 1e-4
+        - 39.5 ns
+        - 0.20157
+        - 0.20123
+        - -0.169%
+      * - schematic
+        - extracted
+        - 1e-5
+        - 19.75 ns
+        - 0.20118
+        - 0.20123
+        - +0.027%
+
+   At converged settings the extracted blocks change the ratio by -0.045%, about 0.22 %/V of Vr through S = -0.57, inside the 0.35 %/V that the budget leaves the node, so the blocks are unchanged. Taking coupling capacitors out of a copy of the extracted stack at reltol 1e-4 moved the figure anywhere from -0.18% to +0.11%, and runs at that setting cannot point at an element. The extracted stack alone adds 0.014% to the schematic's change. Most of the rest comes with the extracted DAC, whose starts before the legs' start differ between the supplies at matched codes by 0.003% in V1 - V3 and by -0.04% in V1 - V2, of which -0.017% is already on the plates. This points at the DAC's own error at codes 330 and 270 in one role, a share of its ratio error that the role swap averages. The starts therefore carry no spread from the charge sharing at conn, and the gains of 0.8851 and 0.8862 are coefficients of the model bench's fit of the start in the plate. The model bench takes its records at reltol 1e-4, and its line regulation has not been run again at the tighter setting.
+
+   At 35 C and reltol 1e-5 with 19.75 ns steps, the extracted blocks gave -0.057% at ff_hot (select 2 by the select rule), and -0.056% at reltol 1e-6, about 0.18 %/V through S = -0.86. At ss_cold (select 7) they gave +0.166%, and +0.175% at reltol 1e-6, 0.46 to 0.48 %/V through S = -1.01 and above the node's budget. The schematic gave -0.094% there, the extracted DAC with the schematic stack +0.021% and the schematic DAC with the extracted stack +0.625%. With all 128 units the node drops within 1 us of the legs' start by 55 mV from code 180 at 1.98 V on the extracted blocks (42 mV on the schematic), and that discharge crosses 15 us after the legs' start, before the mid nodes have settled, while the lowest start at 1.62 V crosses after 61 us. The ss_cold figure is therefore set by the settling after the legs' start (see "The model's start correction fails at ss with all legs"). A copy of the extracted stack without its 142 coupling capacitors on the leg and mid nets (709 fF in all, most of it between mid and vss and between leg and mid) gave -0.013% with the schematic DAC, against +0.625% with them, so the wiring of the leg and mid nets is the element at ss_cold. The blocks are unchanged, and a stack whose units carry less wiring on those nets is the next attempt.
 
 The node bench's mismatch seeds put each code on another die
    With 10 fixed mismatch seeds at tt the node bench gave figures from 0.35 to 268 %/V, and in 4 seeds the crossing from code r came after that from 3r/4. Each code runs in a circuit of its own, and under mismatch each circuit is another die, with its own stack current, so the three crossing times do not belong to one ratio. The bench without mismatch is unaffected (0.135 %/V at tt in the same run). A mismatch spread needs the three discharges of a ratio on one circuit, one after another, and is not measured.
@@ -313,8 +408,34 @@ A trial whose lowest start trips at the legs' start misleads the search
 Code 768 as the model's top start
    At 70 C the searches reach r above 512 (up to 544 at tt and 1.62 V), beyond the recorded trajectory from code 512. A trial run with the trajectory from code 768 and the step fitted at codes 512, 384 and 256 put the start of code 768 off the straight line of the other starts (the conn nfet no longer passes it fully at 1.62 V), and once that start was left out of the line the model's line regulation at tt and 27 C moved from 2.26 to 4.53 %/V, with no transistor run to show which is right. The model bench keeps code 512 as its top start, the setting that six transistor discharges checked at tt and 35 C, and r above 512 lies outside its table.
 
-The detector's noise is seven times the plan's
-   The .noise estimate at the detector's trip point (schematic, benches/noise.sp, run of 2026-12-23 on a copy of the configuration) gave 69.9 uV rms at tt from 1 Hz to its 315 kHz bandwidth, 56.9 uV at ss_cold and 122.4 uV at ff_hot, against 10 uV rms in the plan. Channel noise of the nfet load mirror dominates, then the input pair, then the divider. The effect on the ratio after the averaging of a step was not estimated, and the detector is unchanged.
+The detector's noise jittered the crossings
+   The .noise estimate at the trip point (``benches/noise.sp`` on a copy of the configuration with the deck added) gave 69.9, 56.9 and 122.4 uV rms at tt, ss_cold and ff_hot from 1 Hz to the detector's bandwidth of 315, 223 and 911 kHz. About 60% of the noise power at tt came from the channel noise of the nfet load mirror and about 20% each from the input pair and the divider. A crossing does not see the band that .noise integrates, so the jitter was measured in transient runs of the detector with its bias and divider (gmin 1e-15, reltol 1e-5, runs outside the benches). The node is a 2 pF capacitor charged 1 Vs above vth and then discharged by a constant current, and a seeded piecewise-linear source in series with the input carries the input-referred density from .noise between 1 Hz and 10 MHz. The table gives the spread of the falling edge of det over 20 seeds and the input noise that it implies at the ramp rate. With 20 seeds each figure is known to about 16%.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner and ramp
+        - first cut
+        - 1 pF across M3
+      * - tt, 0.3 V/ms
+        - 383 ns, 115 uV
+        - 161 ns, 48.3 uV
+      * - ss_cold, 0.04 V/ms
+        - 1499 ns, 59.9 uV
+        - 517 ns, 20.7 uV
+      * - ff_hot, 4 V/ms
+        - 43.8 ns, 175 uV
+        - 20.2 ns, 80.9 uV
+
+   A MIM capacitor of 1 pF now sits across M3, from the tail to out1. Once the node has crossed, out1 integrates the pair current, so the detector averages its noise over its own delay. The delay from the node's crossing of vth, static offset included, is 1.446 us at tt and 0.3 V/ms, -10.14 us at ss_cold and 0.04 V/ms and 0.292 us at ff_hot and 4 V/ms, against -2.536, -19.30 and -0.424 us before. Starts 1 Vs and 5 Vs above vth give the same delay within 1 ns at each ramp, and reltol 1e-6 with 2.5 ns steps gave the same delays at tt and ff_hot. ``benches/noise.sp`` now gives 22.4, 17.4 and 45.7 uV to bandwidths of 25.8, 15.2 and 112 kHz, which understates what a crossing sees at tt and ff_hot.
+
+   A larger capacitor integrates longer. In the same transient runs 2 pF gave 40.2, 18.7 and 78.2 uV and 3 pF gave 30.5, 16.2 and 72.5 uV at the three ramps. With more capacitance, however, out1 reaches its clamp after conn only once the legs have started. While out1 slews, the output conductance of M5 shifts the pair's current split, and the tail's last step as out1 settles moves the node through the pair's gate. With the node charged from a 2 pF plate through a 20 kOhm conn switch and the legs left off, a start 1 Vs above vth moved after the legs' start (16 clocks after conn) by -20, -16 and -12 uV with the first cut at ss_cold, tt and ff_hot, by -6, -17 and -22 uV with 1 pF, by -93, -87 and +5 uV with 2 pF and by -114, -133 and -24 uV with 3 pF. A start 5 Vs above vth moved by +14 to +56 uV in every case. This charge acts like an error of the lowest start, so 1 pF is the largest capacitor that leaves the term at its present size. With the legs enabled 64 clocks after conn, 3 pF would settle in time (within 3.6 us at ss_cold). At ff_hot a larger capacitor helps little, because the first stage there has a gain of only about 22 (M3 has 190 mV across it and 0.29 uS of output conductance), and the crossing is decided within about a microsecond.
+
+   The load mirror's noise did not fall in stronger inversion. Loads of lvt devices with W/L = 8/4, 4/8 and 4/16 gave 71.7, 71.0 and 68.7 uV at tt and a regular-Vt load of 16/4 gave 76.2 uV, while the higher Vgs took the pair's drain headroom at ff_hot and 1.62 V (Vsd of M2 at the threshold fell from 156 mV to 126, 67, 46 and 66 mV). A degenerated load has no room at ff_hot for the same reason. The pair and the tail are unchanged, so the node sees the load that the node bench measured, and the operating point and the current are the same as before.
+
+   The offset sigma is 2.03, 2.00 and 2.06 mV over 50 seeds at tt, ss_cold and ff_hot, and the bias starts in 7.66, 9.08 and 5.38 us (``signoff sim`` of the offset and startup benches). The rise from a cleared input at 70 mV overdrive grew from 0.19 us to between 0.43 and 0.78 us over the seeds and the three corners, and to 0.75 us at ss_cold for a start 1 Vs above vth through the conn switch, which leaves T_ARM at 64 clocks. At tt the up and down trips at 1 mV/us now lie 4.3 to 5.3 mV apart (0.81 mV before), which is the longer delay at that rate. The node bench on the schematic netlists gives 0.1368, 0.0463 and 0.1166 %/V at tt, ss_cold and ff_hot with the capacitor and 0.1349, 0.0675 and 0.1206 %/V without it (``signoff sim`` of a copy of the configuration without the drawn views).
+
+   A trial's ratio error from a crossing jitter v is about 1.3 v/(f Vs sqrt(M)), where f is (n1 - n2)/n1 and M = 2^17/n1 is the number of repeats. To hold 0.03% this asks for about 25 uV at ff_hot and 4 V/ms, about 4 uV at tt and 0.3 V/ms and about 0.6 uV at ss_cold and 0.04 V/ms, where M is about 5. The discharge carries shot noise of its own that no detector removes. A current noise of about qI from the two diodes of a leg gives an equivalent of sqrt(q Vs/(4 C)), which is 40, 36 and 48 uV for 2 pF at tt, ss_cold and ff_hot. .noise of a stack held at the threshold by a current source (2 pF, with 10, 100 and 3 units for crossings of about 230 us, 1.7 ms and 20 us) gave 30.3, 4.4 and 51.3 uV from 1 Hz, so the kit's model puts far less noise into deep subthreshold than shot noise does. From the node alone a trial of 2^17 counts then keeps about 0.3% of noise in the ratio at tt and about 2% at ss_cold. The relative jitter of one discharge does not depend on its length, so this term falls only with more repeats, that is with a larger count or shorter discharges.
 
 The CI passed its CPU budget
    With the 384-tap phase line in the whole circuit the step bench took 71 CPU-minutes (33 at tt, 25 at ff_hot, 13.5 for the probe at ss_cold alone), and the flow and the longer logic tests added about 15, so the CI runs of 2026-12-23 took 232 and 250 CPU-minutes against about 180. The model bench was kept out of the configuration for the same reason. The ss_cold probe, which only finds that the step is too long to simulate, and the cross bench's full-conversion select probe are the first candidates to cut.
@@ -322,5 +443,32 @@ The CI passed its CPU budget
 The cross bench expanded its netlist once for every code
    ngspice spends 14 to 30 CPU-s (with ``rusage all``, depending on the load of the machine) only expanding the kit's device subcircuits of the extracted node chain, about as long as one discharge at 70 C. The cross bench ran each of its nine discharges in a process of its own. It now runs its eight codes in one process, changing the bit source with ``alter`` between transients, each of which starts from its own operating point. At tt, 70 C and 1.98 V the eight crossings came out equal to those of separate runs within 1 ns (19.255 us at code 512), and on one otherwise idle core the shared process took 33 CPU-s a code against 62 CPU-s for a separate run. Device bypass (``.option bypass=1``) saved nothing on the same deck. The step bench's probe at ss_cold also ran its whole discharge of about 43,000 clocks only to find the step too long. It now ends once its count alone puts the step over the bench's limit (about 16,500 clocks), and took 8.6 CPU-minutes instead of 13.5.
 
+A longer analog step lost a discharge in the step bench
+   The step bench's transient takes at least one point a clock (66,368 points at tt), because ngspice's largest step defaults to the 62.5 ns print step. A trial with a largest step of 250 ns at tt took 10,431 points, but the logic, which sees det only at analog points, ended the second discharge as no crossing (n2 = 0). The bench keeps the step of one clock.
+
 A settling run ended just short of its reading
    The model bench read each settling run at its own stop time, which the deck writes rounded to four digits, so at ff_hot the last point fell a few picoseconds short and the bench stopped with "outside the record". The runs now stop 2% after the reading.
+
+Every discharge of the model bench expanded the netlist again
+   The model bench ran 18 ngspice processes a point, and each spent 9 to 30 CPU-s expanding the kit's device subcircuits of the extracted stack before its transient. The node chain is now one circuit for all the discharges of a point. Each run sets the supply with ``alter vsup dc`` and every control with ``alter @v...[pwl]``, from levels written as numbers, because neither the cells nor the deck read the parameter vdd. The six runs of the phase line share one process the same way. At tt and 35 C the tables of the shared processes came out equal to those of separate runs within a part in 10^6 and every figure of the bench was the same, and the point took 284 CPU-s against 533 CPU-s for the separate runs started beside it. The select discharge keeps a process of its own. Its result sets the select of every other run, and it runs at 35 C, which ``option temp`` cannot reach because the kit's resistors read ``temper`` when the netlist is parsed.
+
+The start bends against the plate
+   A line from the DAC plate before conn to the node's level before the legs' start left residuals of up to 0.33 mV over codes 512, 384, 256 and 160 at tt and ss (35 C), curved in the same way at every supply. A parabola leaves 0.03 mV, and the start table uses it.
+
+The DAC table misses the history of the bits
+   The share lines fitted to codes 0, 1023, 511 and 512 put the plates of codes 440, 330 and 220 0.08 to 0.14 mV above the DAC's own conversions (extracted DAC alone, tt, 35 C, 1.62 V). A share with bit 0 after a 1 ends about 0.1 mV below the line for bit 0, and the share after it is still low, which a line for each bit value cannot follow. Lines fitted also to codes 341 and 682 bring those codes within 0.05 mV but put code 511 0.1 mV off, which moves the DNL at 512 by 0.08 LSB, so the table is unchanged. The error makes the model 0.08 to 0.15% late at the lowest of the six check codes at tt and ff_hot.
+
+The node from full discharges at five starts
+   The model bench now runs full discharges from codes 512, 384, 256, 192 and 160 at each supply, after conversions cut to bits 5 to 9. The discharge from code 512 gives the trajectory. Above the level that it holds once the legs' mid nodes have settled, its times continue along t = a + b exp(-v/c) through three settled points, so the trajectory reaches the start. The settling time (0.02 us at ff to 1.2 us at ss with select 7, 35 C) is where the discharge from code 384 begins to keep a fixed offset in time against it. Each discharge is then placed on this trajectory by its own crossing time, which gives the step at the legs' start for its start, and the model interpolates the step between the five starts with a monotone cubic. Started from the transistors' own levels before the legs' start, the model gave the six check discharges within 0.03% at tt and ff_hot and within 0.07% at ss except at the two lowest codes (+0.21% and -0.62%). A point took 8 to 11 CPU-minutes on a loaded machine, most of it in the fifteen discharges.
+
+At ss the discharge from code 160 trips at once
+   At ss with select 7 the node from code 160, which starts 62 to 76 mV above the threshold, falls below it within the step at the legs' start at every supply, so the discharge fixes no step. For such a start the bench continues the line through the two starts above it. Near this limit one millivolt of start moves the crossing by about 2.4% (code 180 at 1.98 V crosses 26.7 us after conn, against 50.5 us from code 512), so the model's errors at the lowest codes in use at ss are larger than elsewhere.
+
+The check codes magnify crossing errors in the ratio
+   With codes 440, 330 and 220 the difference of the first two crossings is about 5% of either, so an error of 0.025% on the second crossing moves the ratio by 0.4%. Started from the transistors' own levels, the model's crossings at tt and 35 C were within 0.03% of the six check discharges, yet its ratio was 0.37% low at 1.62 V and 0.03% high at 1.98 V, and it gave a ratio change between the supplies of +0.08% where the transistors gave -0.31%. Through S of about -0.6 this is about 1.8 %/V of line regulation, so the model's line regulation is not measured to better than about 2 %/V until its crossings agree within about 0.002%. Interpolating the step with one quartic through the five starts instead of the monotone cubic changed the ratio change by 0.05%.
+
+No search target keeps r inside the table at every temperature
+   With target 760, r passed 512 at 70 C and 1.62 V at every corner, and at ff_hot already at 35 C, so those searches ran outside the model's top start and returned 1023. Target 940 keeps r at or below 492 at 70 C and 1.62 V (ff_hot, 461 at tt, 413 at ss), but it lowers r by about a quarter everywhere. At tt and 0 C r then falls to the point where the trial's lowest start, r/2, trips at the legs' start, so every search ends at 253 to 255 and the line regulation is 53 %/V, against r of 280 to 342 and 2.4 %/V with target 760 on the same tables. At ss with select 7 the step at the legs' start is 60 to 80 mV, so r/2 trips below about 330 and the searches at 0 C end at 325 to 337 with either target (46 %/V), and at 35 C at 317 to 327 with target 940. The range of r over 0 to 70 C and the supply is about twice, while the room between the trip of r/2 at ss and 512 is about 1.4 times, so one target cannot serve every corner and temperature with the present step at the legs' start. The model bench runs with target 940, which keeps its 70 C figures inside its table.
+
+A discharge halted before the detector fell
+   The node runs halt once the node is below 0.95 of its threshold, and the bench reads the detector's delay from the same run. At ss_cold, 70 C and 1.62 V the node passed that level before det fell, so the bench stopped with "no fall through 0.81". The runs now halt only once det is low as well.

@@ -1,5 +1,6 @@
 namespace eval model {
-    variable magic 7301
+    variable magic 7302
+    variable points 5
     variable grid 512
     variable codes 1024
 }
@@ -55,19 +56,6 @@ proc model::rises {times signal level start} {
     return [model::falls $times [lmap value $signal {expr {-$value}}] [expr {-$level}] $start]
 }
 
-# step of the node at the legs' start: the level just before it, against the straight line that
-# the settled discharge extrapolates back to the start
-proc model::drop {times node legs settle span} {
-    if {$settle <= 0 || $span <= 0} {
-        error "settle and span must be positive"
-    }
-    set before [model::at $times $node [expr {$legs - 1e-9}]]
-    set first [model::at $times $node [expr {$legs + $settle}]]
-    set second [model::at $times $node [expr {$legs + $settle + $span}]]
-    set slope [expr {($second - $first) / $span}]
-    return [expr {$before - ($first - $slope * $settle)}]
-}
-
 # least-squares line y = slope x + intercept
 proc model::line {xs ys} {
     if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
@@ -89,6 +77,54 @@ proc model::line {xs ys} {
     return [list $slope [expr {$my - $slope * $mx}]]
 }
 
+# least-squares parabola y = a x^2 + b x + c, returned as {a b c}
+proc model::parabola {xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 3} {
+        error "a parabola needs three points or more of equal count"
+    }
+    set n [llength $xs]
+    set mx [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    for {set i 0} {$i < 5} {incr i} {
+        set power($i) 0.0
+    }
+    for {set i 0} {$i < 3} {incr i} {
+        set moment($i) 0.0
+    }
+    foreach x $xs y $ys {
+        set u [expr {$x - $mx}]
+        for {set i 0} {$i < 5} {incr i} {
+            set power($i) [expr {$power($i) + $u ** $i}]
+        }
+        for {set i 0} {$i < 3} {incr i} {
+            set moment($i) [expr {$moment($i) + $y * $u ** $i}]
+        }
+    }
+
+    # normal equations by Cramer's rule, in x about its mean
+    set matrix [list [list $power(4) $power(3) $power(2)] [list $power(3) $power(2) $power(1)] \
+        [list $power(2) $power(1) $power(0)]]
+    set right [list $moment(2) $moment(1) $moment(0)]
+    set determinant [model::determinant $matrix]
+    if {abs($determinant) < 1e-300} {
+        error "the points do not fix a parabola"
+    }
+    set solution {}
+    for {set column 0} {$column < 3} {incr column} {
+        set replaced [lmap row $matrix value $right {lreplace $row $column $column $value}]
+        lappend solution [expr {[model::determinant $replaced] / $determinant}]
+    }
+    lassign $solution a b c
+    return [list $a [expr {$b - 2.0 * $a * $mx}] [expr {$a * $mx * $mx - $b * $mx + $c}]]
+}
+
+proc model::determinant {m} {
+    lassign $m r0 r1 r2
+    lassign $r0 a b c
+    lassign $r1 d e f
+    lassign $r2 g h i
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+}
+
 # last time at which signal falls through level, so that a dip and recovery at the start does not
 # count
 proc model::last_fall {times signal level} {
@@ -105,18 +141,111 @@ proc model::last_fall {times signal level} {
     error "no fall through $level"
 }
 
-# time after the legs' start at which the node passes each fraction of vdd on the grid for the
-# last time
-proc model::trajectory {times node legs vdd grid_low grid_high points} {
+# time t = a + b exp(-v/c) through three points of a falling node, levels highest first; the
+# subthreshold stack gives this shape where its current dominates
+proc model::exponential {levels times} {
+    lassign $levels v1 v2 v3
+    lassign $times t1 t2 t3
+    if {!($v1 > $v2 && $v2 > $v3 && $t1 < $t2 && $t2 < $t3)} {
+        error "three points of a falling node expected"
+    }
+    set ratio [expr {($t2 - $t1) / ($t3 - $t2)}]
+    set low [expr {1e-3 * ($v1 - $v3)}]
+    set high [expr {1e3 * ($v1 - $v3)}]
+    for {set k 0} {$k < 200} {incr k} {
+        set c [expr {sqrt($low * $high)}]
+        set value [expr {(exp(-$v2 / $c) - exp(-$v1 / $c)) / (exp(-$v3 / $c) - exp(-$v2 / $c))}]
+        if {$value > $ratio} {
+            set high $c
+        } else {
+            set low $c
+        }
+    }
+    set b [expr {($t2 - $t1) / (exp(-$v2 / $c) - exp(-$v1 / $c))}]
+    return [list [expr {$t1 - $b * exp(-$v1 / $c)}] $b $c]
+}
+
+# time after the legs' start at which the settled node passes each fraction of vdd on the grid;
+# above the level it reaches at settle the times come from the exponential through the levels at
+# settle, 1.5 settle and 2 settle, so they run negative towards the start
+proc model::settled_trajectory {times node legs vdd grid_low grid_high points settle} {
     if {$points < 2 || $grid_low >= $grid_high} {
         error "grid needs two points and low below high"
     }
+    set marks [lmap factor {1.0 1.5 2.0} {expr {$factor * $settle}}]
+    set levels [lmap mark $marks {model::at $times $node [expr {$legs + $mark}]}]
+    lassign [model::exponential $levels $marks] a b c
     set result {}
     for {set k 0} {$k < $points} {incr k} {
-        set fraction [expr {$grid_low + ($grid_high - $grid_low) * $k / ($points - 1)}]
-        lappend result [expr {[model::last_fall $times $node [expr {$fraction * $vdd}]] - $legs}]
+        set level [expr {($grid_low + ($grid_high - $grid_low) * $k / ($points - 1)) * $vdd}]
+        if {$level > [lindex $levels 0]} {
+            lappend result [expr {$a + $b * exp(-$level / $c)}]
+        } else {
+            lappend result [expr {[model::last_fall $times $node $level] - $legs}]
+        }
     }
     return $result
+}
+
+# fraction of vdd at which a falling grid table reaches time, linear between grid points and along
+# the end segments beyond them, as the model reads the table
+proc model::invert {grid_low grid_high table time} {
+    set count [llength $table]
+    if {$count < 2} {
+        error "a table needs two points"
+    }
+    set k 0
+    while {$k < $count - 2 && [lindex $table [expr {$k + 1}]] > $time} {
+        incr k
+    }
+    set t0 [lindex $table $k]
+    set t1 [lindex $table [expr {$k + 1}]]
+    if {$t0 == $t1} {
+        error "the table is flat at point $k"
+    }
+    set position [expr {$k + ($time - $t0) / ($t1 - $t0)}]
+    return [expr {$grid_low + ($grid_high - $grid_low) * $position / ($count - 1)}]
+}
+
+# a grid table at fraction u, linear between grid points and along the end segments beyond them
+proc model::grid_at {grid_low grid_high table u} {
+    set count [llength $table]
+    if {$count < 2} {
+        error "a table needs two points"
+    }
+    set position [expr {($u - $grid_low) / ($grid_high - $grid_low) * ($count - 1)}]
+    set k [expr {min(max(int(floor($position)), 0), $count - 2)}]
+    set t0 [lindex $table $k]
+    return [expr {$t0 + ([lindex $table [expr {$k + 1}]] - $t0) * ($position - $k)}]
+}
+
+# time from which a later discharge from a lower start keeps within tolerance of the offset it has
+# at its end against the first discharge: the mid nodes have settled by then
+proc model::settle_time {times node legs reference_times reference_node tolerance} {
+    set offsets {}
+    set moments {}
+    foreach time $times value $node {
+        if {$time <= $legs} {
+            continue
+        }
+        if {[catch {model::last_fall $reference_times $reference_node $value} passed]} {
+            continue
+        }
+        lappend moments [expr {$time - $legs}]
+        lappend offsets [expr {$passed - $time}]
+    }
+    if {[llength $offsets] < 2} {
+        error "the discharges do not overlap"
+    }
+    set final [lindex $offsets end]
+    set settle [lindex $moments end]
+    for {set k [expr {[llength $offsets] - 1}]} {$k >= 0} {incr k -1} {
+        if {abs([lindex $offsets $k] - $final) > $tolerance} {
+            break
+        }
+        set settle [lindex $moments $k]
+    }
+    return $settle
 }
 
 # one share of the serial DAC takes the held plate v to a*v + c, with a and c for each bit value;
@@ -181,17 +310,24 @@ proc model::write {path supplies grid_low grid_high trajectories starts} {
     variable magic
     variable grid
     variable codes
+    variable points
     if {[llength $supplies] != 3 || [llength $trajectories] != 3 || [llength $starts] != 3} {
         error "three supplies expected"
     }
     set lines [list $magic]
     foreach supply $supplies {
         set fields {}
-        foreach name {vdd threshold det_delay_ns det_rise_ns insertion_ns tap_ns drop_v drop_slope units} {
+        foreach name {vdd threshold det_delay_ns det_rise_ns insertion_ns tap_ns units} {
             if {![dict exists $supply $name]} {
                 error "supply without $name"
             }
             lappend fields [format %.9g [dict get $supply $name]]
+        }
+        foreach name {recorded drops} {
+            if {![dict exists $supply $name] || [llength [dict get $supply $name]] != $points} {
+                error "supply without $points $name"
+            }
+            lappend fields {*}[lmap value [dict get $supply $name] {format %.9g $value}]
         }
         lappend lines [join $fields " "]
     }

@@ -22,7 +22,8 @@ module mitdrop_core_model (
     localparam int SUPPLIES = 3;
     localparam int GRID = 512;
     localparam int CODES = 1024;
-    localparam int MAGIC = 7301;
+    localparam int MAGIC = 7302;
+    localparam int POINTS = 5;
 
     real vdd = 1.8;
     real temperature = 27.0;
@@ -34,11 +35,15 @@ module mitdrop_core_model (
     real det_rise [SUPPLIES];       // conn to det rising
     real insertion [SUPPLIES];      // run to run_d at tap 0
     real tap [SUPPLIES];            // delay of one tap
-    real drop [SUPPLIES];           // node step at leg enable, V
-    real drop_slope [SUPPLIES];     // its part that grows with the start, V/V
     real table_units [SUPPLIES];    // stack units enabled in the table run
 
-    // node trajectory after the legs start: time at which v/vdd passes each grid point
+    // starts recorded on transistors, highest first, as fractions of vdd, and how far below each
+    // start the settled trajectory lies that gives its crossing time, V
+    real recorded [SUPPLIES][POINTS];
+    real drop [SUPPLIES][POINTS];
+
+    // settled node trajectory after the legs start: time at which v/vdd passes each grid point,
+    // negative above the level where the legs' mid nodes have settled
     real grid_low, grid_high;
     real tau [SUPPLIES][GRID];
 
@@ -88,6 +93,43 @@ module mitdrop_core_model (
         return across(v, threshold[0], threshold[1], threshold[2]);
     endfunction
 
+    // step at the legs' start on one supply's table: monotone cubic through the recorded starts,
+    // straight beyond them
+    real slope [SUPPLIES][POINTS];
+
+    task automatic set_slopes();
+        for (int s = 0; s < SUPPLIES; s++) begin
+            real secant [POINTS - 1];
+            for (int i = 0; i < POINTS - 1; i++)
+                secant[i] = (drop[s][i + 1] - drop[s][i]) / (recorded[s][i + 1] - recorded[s][i]);
+            slope[s][0] = secant[0];
+            slope[s][POINTS - 1] = secant[POINTS - 2];
+            for (int i = 1; i < POINTS - 1; i++) begin
+                real left, right;
+                left = recorded[s][i] - recorded[s][i - 1];
+                right = recorded[s][i + 1] - recorded[s][i];
+                if (secant[i - 1] * secant[i] <= 0.0) slope[s][i] = 0.0;
+                else slope[s][i] = 3.0 * (left + right)
+                                   / ((2.0 * right + left) / secant[i - 1] + (right + 2.0 * left) / secant[i]);
+            end
+        end
+    endtask
+
+    function automatic real drop_at(input int s, input real u);
+        real h, t;
+        if (u >= recorded[s][0]) return drop[s][0] + slope[s][0] * (u - recorded[s][0]);
+        if (u <= recorded[s][POINTS - 1])
+            return drop[s][POINTS - 1] + slope[s][POINTS - 1] * (u - recorded[s][POINTS - 1]);
+        for (int i = 0; i < POINTS - 1; i++)
+            if (u <= recorded[s][i] && u >= recorded[s][i + 1]) begin
+                h = recorded[s][i + 1] - recorded[s][i];
+                t = (u - recorded[s][i]) / h;
+                return (2.0 * t ** 3 - 3.0 * t ** 2 + 1.0) * drop[s][i] + (t ** 3 - 2.0 * t ** 2 + t) * h * slope[s][i]
+                     + (3.0 * t ** 2 - 2.0 * t ** 3) * drop[s][i + 1] + (t ** 3 - t ** 2) * h * slope[s][i + 1];
+            end
+        return drop[s][POINTS - 1];
+    endfunction
+
     function automatic real units_of(input logic [7:0] legs);
         real units = 0.0;
         for (int k = 0; k < 8; k++)
@@ -102,7 +144,7 @@ module mitdrop_core_model (
         u_start = start_fraction(code, role, v);
         u_threshold = threshold_at(v);
         if (u_start <= u_threshold || units <= 0.0) return -1.0;
-        u_start -= (across(v, drop[0], drop[1], drop[2]) + across(v, drop_slope[0], drop_slope[1], drop_slope[2]) * u_start * v) / v;
+        u_start -= across(v, drop_at(0, u_start), drop_at(1, u_start), drop_at(2, u_start)) / v;
         if (u_start <= u_threshold) return 0.0;
         scale = across(v, table_units[0], table_units[1], table_units[2]) / units;
         return (trajectory(v, u_threshold) - trajectory(v, u_start)) * scale * time_scale;
@@ -127,9 +169,11 @@ module mitdrop_core_model (
             det_rise[s] = 300.0;
             insertion[s] = 4.0;
             tap[s] = 0.5;
-            drop[s] = 0.0;
-            drop_slope[s] = 0.0;
             table_units[s] = 16.0;
+            for (int i = 0; i < POINTS; i++) begin
+                recorded[s][i] = 0.5 - 0.08 * i;
+                drop[s][i] = 0.0;
+            end
             v_top = grid_high * supply[s];
             for (int k = 0; k < GRID; k++) begin
                 real v;
@@ -141,6 +185,7 @@ module mitdrop_core_model (
                 for (int code = 0; code < CODES; code++)
                     start[s][role][code] = 0.9 * code / 1024.0;
         end
+        set_slopes();
     endtask
 
     task automatic set_taps(input real insertion_ns, input real tap_ns);
@@ -153,14 +198,14 @@ module mitdrop_core_model (
     // parameter file: numbers only, in the order benches/model.tcl writes them
     task automatic load(input string path);
         int fd, count, magic;
-        real values [9];
+        real values [7 + 2 * POINTS];
         real value;
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "mitdrop_core_model: cannot open %s", path);
         count = $fscanf(fd, "%d", magic);
         if (count != 1 || magic != MAGIC) $fatal(1, "mitdrop_core_model: %s is not a parameter file", path);
         for (int s = 0; s < SUPPLIES; s++) begin
-            for (int k = 0; k < 9; k++) begin
+            for (int k = 0; k < 7 + 2 * POINTS; k++) begin
                 if ($fscanf(fd, "%f", value) != 1) $fatal(1, "mitdrop_core_model: %s: supply %0d is short", path, s);
                 values[k] = value;
             end
@@ -170,9 +215,11 @@ module mitdrop_core_model (
             det_rise[s] = values[3];
             insertion[s] = values[4];
             tap[s] = values[5];
-            drop[s] = values[6];
-            drop_slope[s] = values[7];
-            table_units[s] = values[8];
+            table_units[s] = values[6];
+            for (int i = 0; i < POINTS; i++) begin
+                recorded[s][i] = values[7 + i];
+                drop[s][i] = values[7 + POINTS + i];
+            end
         end
         if ($fscanf(fd, "%f", value) != 1) $fatal(1, "mitdrop_core_model: %s: no grid", path);
         grid_low = value;
@@ -193,6 +240,7 @@ module mitdrop_core_model (
         count = $fscanf(fd, "%d", magic);
         if (count != 1 || magic != MAGIC) $fatal(1, "mitdrop_core_model: %s does not end where expected", path);
         $fclose(fd);
+        set_slopes();
     endtask
 
     initial defaults();

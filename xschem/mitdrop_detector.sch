@@ -245,3 +245,7 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1300 770 0 0 {name=l65 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1300 830 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1000 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 970 0 0 {name=l67 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1300 1030 0 0 {name=l68 sig_type=std_logic lab=out1}
+T {22 x 22 um, 1 pF across M3. After the crossing out1 integrates the pair current, which averages the noise. A larger one still slews out1 when the legs start, and the tail then moves the node.} 1330 960 0 0 0.3 0.3 {}
