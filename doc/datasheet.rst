@@ -217,16 +217,16 @@ The transistor figures are from the CI run of 2026-12-23 at commit da9fe65 on a 
      - 144.8
      - at least 64 at ss, 70 C, 1.62 V (71.8)
      - schematic
-   * - line regulation of Vr, full search, 1.62 to 1.98 V
-     - 3.16, 2.26 and 3.07 %/V at 0, 27 and 35 C
-     - not measured
-     - not measured
+   * - line regulation of Vr, full search, 1.62 to 1.98 V, at 0, 35 and 70 C
+     - 53.3, 1.91 and 3.86 %/V
+     - 45.6, 47.0 and 6.43 %/V
+     - 2.61, 1.95 and 2.34 %/V
      - 1.5 %/V
      - model
-   * - model against transistors, crossing at code 512
-     - 0.003 to 0.025% (0 to 35 C)
-     - 0.065% (0 C)
-     - 0.087% (70 C)
+   * - model against transistors, crossing at code 512, at 0, 35 and 70 C
+     - 0.003, 0.016 and 0.167%
+     - 0.002, 0.032 and 0.307%
+     - 0.005, 0.014 and 0.069%
      - 3%
      - model
    * - logic bench failures, unknown outputs after reset
@@ -242,9 +242,13 @@ The transistor figures are from the CI run of 2026-12-23 at commit da9fe65 on a 
      - 0, 0, 0
      - sky130hd flow
 
-The model is not measured at ss_cold and ff_hot. At ss with all 128 units enabled the step of the node at the legs' start grows to about a fifth of the start, and the model's straight line of that step in the start put the crossing of code 220 18.7% late against the transistors, while at tt it agreed within 0.1%. On the extracted blocks the node's ratio changes by 0.30% between 1.62 and 1.98 V at matched starts (tt, 35 C), about 1.4 %/V of Vr, which is the largest term of the line regulation. A full search at tt takes 532 ms at 0 C, 442 ms at 27 C and 394 ms at 35 C at the longest over the supply range (model).
+The model figures come from the model bench with the search target 940, run with ``signoff sim`` at each corner on 2026-12-23 with the model as committed at 8de1900 and the detector before its integrating capacitor. The model takes the node from full discharges at codes 512, 384, 256, 192 and 160 at each supply, and its crossings agree with six full discharges on the extracted blocks at 35 C within 0.13% at tt, 0.15% at ff_hot and 0.31% at ss. The line regulation misses its limit for a reason of range. A trial trips at the legs' start once its lowest start, r/2, falls below the threshold plus the node's step at the legs' start, which is about r = 255 at tt and r = 325 at ss with select 7, while the recorded trajectory and the conn switch end at code 512. r has to move by about twice over temperature and supply, so with target 940 the searches at 0 C stop at the trip limit (tt and ss_cold, and ss_cold at 35 C), and with targets of 760 to 880 the searches at 70 C and 1.62 V pass code 512 (all three corners). Where the searches stay inside the range, the model gives 1.91 %/V at tt and 35 C and 1.95 to 2.61 %/V at ff_hot. The tables are taken at reltol 1e-4, which is not converged for the node's change with the supply, so these figures are not measured to the precision that the row needs. A full search takes at most 141 to 662 ms over the ten points.
 
-The detector's noise is an estimate from .noise on the schematic at the trip point, because ngspice has no periodic noise analysis and its devices are silent in transient. Integrated from 1 Hz (100 Hz) to the detector's bandwidth of 315 kHz it is 69.9 (69.6) uV rms input-referred at tt and 27 C, 56.9 uV at ss_cold and 122.4 uV at ff_hot (``benches/noise.sp``). The plan allowed 10 uV rms above 1/(step time), and the effect of this noise on the ratio after the averaging of a step has not been estimated.
+The node's ratio on the extracted blocks changes by -0.045% between 1.62 and 1.98 V at matched starts at tt and 35 C, about 0.22 %/V of Vr, and by -0.057% at ff_hot, at reltol 1e-5 and 19.75 ns steps. At ss with select 7 it changes by +0.166%, about 0.47 %/V, because the extracted capacitance on the legs' internal nets delays their settling beyond the early crossings at 1.98 V.
+
+The detector's noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. From .noise on the schematic at the trip point, integrated from 1 Hz to the detector's bandwidth, it is 22.4 uV rms at tt (25.8 kHz), 17.4 uV at ss_cold and 45.7 uV at ff_hot with the 1 pF capacitor that makes the first stage integrate once the node crosses (``benches/noise.sp``). Transient runs of the detector with its .noise density as a seeded source at the input gave a crossing jitter of 161 ns at tt (0.3 V/ms), 517 ns at ss_cold (0.04 V/ms) and 20 ns at ff_hot (4 V/ms), or 48, 21 and 81 uV. The node's own shot noise is of the same order (about 36 to 48 uV), so a trial averaged to 2^17 counts keeps about 0.3% of ratio noise at tt and 2% at ss_cold. The model does not carry this noise yet.
+
+The phase line was also run at the crossings of the specification's ranges (ss at 0 C and 1.62 V with res and cap high and low, ff at 70 C and 1.62 V with res and cap low, ff at 70 C and 1.98 V with res and cap high). It holds only transistors and an ideal wire capacitance, so the res and cap corners do not reach it, and it gave 75.9 to 144.8 taps a clock and a span of 2.6 to 5.0 clocks (phase bench, ``signoff sim`` on a copy of the configuration with those corners, 2026-12-23).
 
 Plots
 -----
@@ -259,4 +263,4 @@ Plots
 
 .. image:: mitdrop_stack_layout.png
 
-The crossing-time plot is drawn by ``python3 doc/plots.py`` from the cross bench runs of the CI run above, the plots of Vr and r from the model runs of ``make model-sim`` at tt (2026-12-23, commit da9fe65), and the layouts by ``make layout-png``. The searches at 70 C end above code 512, outside the model's recorded trajectory, and are not drawn.
+The crossing-time plot is drawn by ``python3 doc/plots.py`` from the cross bench runs of the CI run above, the plots of Vr and r from the model bench runs at tt named above (target 940), and the layouts by ``make layout-png``. At 0 C every search stops at the trip limit near r = 255, so Vr there follows the supply.
