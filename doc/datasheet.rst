@@ -146,7 +146,7 @@ Conditions
 Figures
 -------
 
-The transistor figures are from the CI run of 2026-12-23 at commit da9fe65 on a clean clone (``signoff run signoff/mitdrop.toml``), in which the DAC and the stack are extracted from their layouts (capacitance only) and the other leaves are schematics with estimated wire loads. The model figures are from ``make model-sim`` at tt (2026-12-23, commit da9fe65), which builds the model from the same extracted blocks. Rows that are not met are listed in ``signoff/pending`` with their reasons.
+The transistor figures are from the CI run of 2026-12-23 at commit 8de1900 on a clean clone (``signoff run signoff/mitdrop.toml``), in which the DAC and the stack are extracted from their layouts (capacitance only) and the other leaves are schematics with estimated wire loads. The model figures are from the model bench at each corner (see below), which builds the model from the same extracted blocks. Rows that are not met are listed in ``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -158,19 +158,19 @@ The transistor figures are from the CI run of 2026-12-23 at commit da9fe65 on a 
      - limit
      - source
    * - counter ratio against crossing-time ratio, one group
-     - 0.0064%
-     - not simulated (about 420,000 clocks)
-     - 0.0014%
+     - 0.062%
+     - not simulated (more than 200,000 clocks)
+     - 0.69%
      - 1%
      - extracted
    * - analog current over the step
-     - 2.75 uA
+     - 2.76 uA
      - not simulated
-     - 5.44 uA
+     - 5.49 uA
      - 8 uA at tt
      - extracted
    * - charge-sharing gain g at conn
-     - 0.869
+     - 0.871
      - not simulated
      - 0.852
      -
@@ -206,9 +206,9 @@ The transistor figures are from the CI run of 2026-12-23 at commit da9fe65 on a 
      - 3 mV
      - schematic
    * - bias start from a 10 us ramp
-     - 7.80 us
-     - 9.06 us
-     - 5.41 us
+     - 7.66 us
+     - 9.08 us
+     - 5.38 us
      - 15 us
      - schematic
    * - taps a clock (phase line)

@@ -474,4 +474,4 @@ A discharge halted before the detector fell
    The node runs halt once the node is below 0.95 of its threshold, and the bench reads the detector's delay from the same run. At ss_cold, 70 C and 1.62 V the node passed that level before det fell, so the bench stopped with "no fall through 0.81". The runs now halt only once det is low as well.
 
 The second attempt at line regulation
-   With the node from five full discharges and target 940, the model misses 1.5 %/V at every corner (model bench runs of 2026-12-23, see ``signoff/pending``). Three causes stand out, in order of size. First, the range: the search needs r to move by about twice over 0 to 70 C and the supply, but the trial's lowest start r/2 trips at the legs' start below about r = 255 at tt and 325 at ss, and the recorded trajectory and the conn nfet end at code 512. A target scan on the same tables (760, 800, 840, 880 and 940, harness runs in build/lead/scan) found no target that keeps every search inside. Second, the precision of the tables: they are taken at reltol 1e-4, where the extracted node's ratio change with the supply came out 0.3% instead of 0.045%, so the node term of each figure is not measured. Third, noise that the model leaves out: the crossing jitter of the detector and the node's shot noise leave about 0.3% of ratio noise in a trial at tt, several LSB of r. A third attempt must widen the range (a smaller step at the legs' start, which scales as the capacitance of a unit over its current and the crossing target, or a conn switch that passes starts above code 512), take the node's tables at reltol 1e-5 with steps near 20 ns, and average more repeats of shorter discharges for the same count, since the ratio noise of one discharge does not depend on its length.
+   With the node from five full discharges and target 940, the model misses 1.5 %/V at every corner (model bench runs of 2026-12-23, see ``signoff/pending``). Three causes stand out, in order of size. First, the range: the search needs r to move by about twice over 0 to 70 C and the supply, but the trial's lowest start r/2 trips at the legs' start below about r = 255 at tt and 325 at ss, and the recorded trajectory and the conn nfet end at code 512. A target scan on the same tables (760, 800, 840, 880 and 940, model harness runs outside the bench) found no target that keeps every search inside. Second, the precision of the tables: they are taken at reltol 1e-4, where the extracted node's ratio change with the supply came out 0.3% instead of 0.045%, so the node term of each figure is not measured. Third, noise that the model leaves out: the crossing jitter of the detector and the node's shot noise leave about 0.3% of ratio noise in a trial at tt, several LSB of r. A third attempt must widen the range (a smaller step at the legs' start, which scales as the capacitance of a unit over its current and the crossing target, or a conn switch that passes starts above code 512), take the node's tables at reltol 1e-5 with steps near 20 ns, and average more repeats of shorter discharges for the same count, since the ratio noise of one discharge does not depend on its length.

@@ -23,34 +23,34 @@ The six leaves are xschem schematics in `xschem/`, the core that joins them is `
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-23 at commit da9fe65 (`.ci/run` on a clean clone, which runs `signoff run` on each configuration in `signoff/`), unless another run is named. The DAC and the stack are drawn, so every bench of `signoff/mitdrop.toml` simulates their extracted netlists (capacitance only) with the other leaves as schematics with estimated wire loads. Model figures come from `make model-sim` at commit da9fe65 (tt) and from model bench runs of the same day at ss_cold and ff_hot, none of them part of CI. Limits are the specification's, and node_supply is the project's own row for the node's share of the line-regulation budget.
+Every figure below is from the CI run of 2026-12-23 at commit 8de1900 (`.ci/run` on a clean clone, which runs `signoff run` on each configuration in `signoff/`), unless another run is named. The DAC and the stack are drawn, so every bench of `signoff/mitdrop.toml` simulates their extracted netlists (capacitance only) with the other leaves as schematics with estimated wire loads. Model figures come from the model bench (`benches/model.tcl`, not part of CI) run with `signoff sim` at each corner and temperature on 2026-12-23 with the model as committed at 8de1900 and the detector before its integrating capacitor. Limits are the specification's, and node_supply is the project's own row for the node's share of the line-regulation budget.
 
 | row | figure | view | limit | status |
 |---|---|---|---|---|
-| step_typical, step_corners | counter ratio against crossing-time ratio 0.0064% (tt), 0.0014% (ff_hot); at ss_cold the step needs about 420,000 clocks and is not simulated | extracted DAC and stack | 1% | met at tt and ff_hot, undecided at ss_cold, pending |
-| analog_current | 2.75 uA at tt, 1.8 V (5.44 uA at ff_hot) | extracted DAC and stack | 8 uA | met |
+| step_typical, step_corners | counter ratio against crossing-time ratio 0.062% (tt), 0.69% (ff_hot, where N1 - N2 of one group is 237 counts, so one count is 0.42%); at ss_cold the step needs more than 200,016 clocks and is not simulated | extracted DAC and stack | 1% | met at tt and ff_hot, undecided at ss_cold, pending |
+| analog_current | 2.76 uA at tt, 1.8 V (5.49 uA at ff_hot) | extracted DAC and stack | 8 uA | met |
 | ratio_supply | its bench is not in the configuration (it would pass its 90-minute limit on the extracted blocks) | | 3% | undecided, pending |
-| node_supply | the bench refuses the extracted stack; 0.135 %/V at tt on the schematic (node bench, 2026-12-23), and a ratio change of 0.30% (about 1.4 %/V) from six full discharges on the extracted blocks at tt and 35 C | schematic, extracted | 0.35 %/V | met on the schematic, missed on the extracted blocks, pending |
+| node_supply | the bench refuses the extracted stack; 0.135 %/V at tt on the schematic (node bench); six full discharges on the extracted blocks at 35 C at reltol 1e-5 and 19.75 ns steps give -0.045% (tt, about 0.22 %/V), -0.057% (ff_hot) and +0.166% (ss with select 7, about 0.47 %/V) | schematic, extracted | 0.35 %/V | met on the schematic, missed on the extracted blocks at ss, pending |
 | dac_dnl | worst of 30 seeds at each corner 0.70 LSB (ff_hot) | extracted DAC | 1 LSB | met |
 | cross_monotonic | 7 of 7 rising steps at every corner, supply and temperature | extracted DAC and stack | 7 | met |
 | cross_512 | 19.3 us (tt), 10.6 us (ss_cold) and 21.4 us (ff_hot) at 70 C and 1.98 V; 2170, 2252 and 1314 us at 0 C and 1.62 V | extracted DAC and stack | 25 us to 4 ms | not met, pending after three attempts |
 | detector_offset | sigma 2.03 mV over 50 seeds at tt | schematic | 3 mV | met |
-| bias_startup | 9.06 us at ss_cold (7.80 us tt, 5.41 us ff_hot) | schematic | 15 us | met |
+| bias_startup | 9.08 us at ss_cold (7.66 us tt, 5.38 us ff_hot) | schematic | 15 us | met |
 | phase_span | 3.43 (tt), 5.05 (ss_cold), 2.65 (ff_hot) clocks over 384 taps; 111.5, 75.9 and 144.8 taps a clock | schematic | 1 clock | met |
-| line_regulation | 3.16, 2.26 and 3.07 %/V at tt and 0, 27 and 35 C (3.16, 2.40 and 2.50 %/V with exact counts, 1.51, 1.25 and 1.48 %/V with the node free of the supply); r passes 512 at 70 C, above the model's table, and the model is off by up to 18.7% at ss with select 7, so ss_cold and ff_hot are not measured | model | 1.5 %/V | not met, pending (attempt 1) |
-| model_agreement | 0.013% (tt, 27 C), 0.065% (ss_cold, 0 C), 0.087% (ff_hot, 70 C) at code 512 | model against extracted | 3% | met in the model bench, which is not in CI, pending |
+| line_regulation | with target 940: 53.3, 1.91 and 3.86 %/V at tt and 0, 35 and 70 C, 45.6, 47.0 and 6.43 %/V at ss_cold, 2.61, 1.95 and 2.34 %/V at ff_hot; at 0 C (and ss_cold at 35 C) every search stops where the lowest start r/2 trips at the legs' start, and lower targets put r above code 512 at 70 C | model | 1.5 %/V | not met, pending (attempt 2) |
+| model_agreement | 0.003, 0.016 and 0.167% (tt, 0, 35 and 70 C), 0.002, 0.032 and 0.307% (ss_cold), 0.005, 0.014 and 0.069% (ff_hot) at code 512 | model against extracted | 3% | met in the model bench, which is not in CI, pending |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | RTL | 0 | met |
 | flow_slack_slow, flow_slack_fast, flow_violations | 0.391 ns, 0.093 ns, 0 violations | routed sky130hd | 0, 0, 0 | met |
 | mitdrop_dac dnl | DRC clean, LVS match, SIGNOFF PASS | extracted | 1 LSB | met |
 | mitdrop_stack cross_monotonic | 7 of 7 at every corner, supply and temperature, stack alone; DRC clean, LVS match, SIGNOFF PASS | extracted | 7 | met |
 
-The model bench (`benches/model.tcl`) builds the model's tables at the corner and temperature from runs of the extracted DAC and stack with the schematic detector, bias, divider and phase line: the DAC alone in both roles at 1.62, 1.8 and 1.98 V, the phase line at its first and last tap, one discharge from code 512 at each supply and short runs from codes 384 and 256 until the legs' mid nodes have settled. It then runs the model with the real logic in Verilator, a full search at each supply from 1.62 to 1.98 V in 20 mV steps, one search on a supply rising at 0.1 V/s, and searches with exact times in which a bench switch takes out one term (an ideal DAC, a node free of the supply). At tt and 35 C the model's crossing times agree with six full discharges on the extracted blocks within 0.1% (design notes). The detector's noise, estimated from .noise at its trip point on the schematic (`benches/noise.sp`, run of 2026-12-23 with `signoff sim` on a copy of the configuration that adds the deck), is 69.9 uV rms at tt from 1 Hz to its 315 kHz bandwidth (56.9 at ss_cold, 122.4 at ff_hot), against the 10 uV rms of the plan, and its effect on the ratio after the averaging of a step is not estimated.
+The model bench builds the model's tables at the corner and temperature from runs of the extracted DAC and stack with the schematic detector, bias, divider and phase line: the DAC alone in both roles at 1.62, 1.8 and 1.98 V, the phase line at its first and last tap, and full discharges from codes 512, 384, 256, 192 and 160 at each supply, each circuit in one ngspice process. It then runs the model with the real logic in Verilator, a full search at each supply from 1.62 to 1.98 V in 20 mV steps, one search on a supply rising at 0.1 V/s, and searches with exact times in which a bench switch takes out one term (an ideal DAC, a node free of the supply). At 35 C its crossings agree with six full discharges on the extracted blocks within 0.13% (tt), 0.15% (ff_hot) and 0.31% (ss). The node's tables are taken at reltol 1e-4 by default. `MODEL_RELTOL=1e-5 MODEL_STEP_FRACTION=6000` gave 2.06 %/V at tt and 35 C against 1.91 %/V at the defaults (with the detector's capacitor, 2026-12-23), so the line-regulation figures are not measured to better than about 0.2 %/V. The crossing noise of the detector and of the node is not in the model (design notes, "The detector's noise jittered the crossings").
 
-The cross bench runs at reltol 1e-4, abstol 1e-15 A and vntol 1 nV and ends each run at its crossing. The node bench runs at reltol 1e-5, abstol 1e-15 A, vntol 1 nV and chgtol 1e-18 C, the setting that a tolerance study (doc/design_notes.rst) found within 0.004% of the ratio at reltol 1e-6 and 15 ns steps, and it refuses netlists whose stacks hold more than 4000 device instances, because on the extracted stack one corner takes more than an hour of CPU. The step bench runs at the default tolerances with a one-clock step, for one group of four repeats with the select chosen by a first discharge so that the crossing lies between 200 and 400 us, and it does not simulate a step of more than 200,000 clocks. The charge-sharing gain g at conn was 0.869 at tt and 0.851 at ff_hot.
+The cross bench runs at reltol 1e-4, abstol 1e-15 A and vntol 1 nV, runs its eight codes in one ngspice process and ends each discharge at its crossing. The node bench runs at reltol 1e-5, abstol 1e-15 A, vntol 1 nV and chgtol 1e-18 C, and it refuses netlists whose stacks hold more than 4000 device instances, because on the extracted stack one corner takes more than an hour of CPU. The step bench runs at the default tolerances with a one-clock step, for one group of four repeats with the select chosen by a first discharge so that the crossing lies between 200 and 400 us, and it does not simulate a step of more than 200,000 clocks. The charge-sharing gain g at conn was 0.871 at tt and 0.852 at ff_hot.
 
-The figures that are new in the CI run at da9fe65 were not rerun at tighter settings, except the phase line: a copy of the phase bench at reltol 1e-5 at both true extremes gave the same taps a clock within 0.02 and the same tap at two clocks. step_typical (0.0064%, with the new phase line and logic), model_agreement and the model's line regulation have no run at tighter settings. In the work of 2026-12-22, figures that decided a row were rerun at tighter settings with a copy of the configuration at reltol 1e-5 (`build/tight/mitdrop.toml`, not committed). bias_startup moved from 9.06 to 9.01 us at ss_cold, phase_span from 1.169 to 1.165 clocks at ff_hot, and detector_offset not at all at tt (2.027 mV). dac_dnl at ff_hot with 30 seeds, a true 20 ns maximum step and reltol 1e-5 gave a worst of 0.706 LSB against 0.700, and no seed moved by more than 0.012 LSB. node_supply moved from 0.137 to 0.134 %/V at tt and stayed at 0.109 %/V at ff_hot at reltol 1e-6 and 15 ns steps (study netlists), and ss_cold was not rerun. cross_monotonic's step between codes 480 and 512 moved by 0.5% from reltol 1e-4 to 1e-5 on the schematic at ss_cold, 0 C and 1.62 V, and was not rerun tighter on the extracted blocks. step_typical moved from 0.015% to 0.041% and analog_current from 2.723 to 2.727 uA at tt, while the counter ratio itself moved from 0.1957 to 0.1968.
+In the work of 2026-12-22, figures that decided rows were rerun at tighter settings with a copy of the configuration at reltol 1e-5 (not committed). bias_startup moved from 9.06 to 9.01 us at ss_cold, phase_span from 1.169 to 1.165 clocks at ff_hot, and detector_offset not at all at tt (2.027 mV). dac_dnl at ff_hot with 30 seeds, a true 20 ns maximum step and reltol 1e-5 gave a worst of 0.706 LSB against 0.700, and no seed moved by more than 0.012 LSB. node_supply moved from 0.137 to 0.134 %/V at tt and stayed at 0.109 %/V at ff_hot at reltol 1e-6 and 15 ns steps (study netlists). cross_monotonic's step between codes 480 and 512 moved by 0.5% from reltol 1e-4 to 1e-5 on the schematic at ss_cold, 0 C and 1.62 V. The phase line at reltol 1e-5 at both true extremes gave the same taps a clock within 0.02 (2026-12-23). step_typical with the quieter detector, model_agreement and the model's line regulation at ss_cold and ff_hot have no run at tighter settings.
 
-That CI run took 53 minutes of wall time on 8 cores and 250 CPU-minutes in all, with the model bench running beside it at low priority (the run at b9b77e1 took 48 minutes and 232 CPU-minutes), from `/usr/bin/time -v` of `.ci/run`. This is over the 180 CPU-minutes that fit the 120-minute limit on 2 cores, and it is listed in `signoff/pending`. From the run's logs, the cross bench took 75.6 CPU-minutes and the step bench 71 (33 at tt, 25 at ff_hot and 13.5 for the probe at ss_cold, whose step is then not simulated).
+That CI run took 40 minutes of wall time on 8 cores and 182 CPU-minutes in all (user and system time of `.ci/run` and its children from `/usr/bin/time -v`), with one model bench run beside it at low priority. The CI run of da9fe65 took 250 CPU-minutes; the cross bench's shared ngspice process and the step bench's shorter probe at ss_cold brought it down. In this run the cross bench took 58 CPU-minutes and the step bench 53 (26 at tt, 21 at ff_hot and 6 for the probe at ss_cold).
 
 The stack unit is three pfet_01v8 (W = 0.5 um, L = 0.15 um) in parallel in each of its two devices. `make unit` sweeps one diode-connected device at half the stack voltage with gmin at 1e-15 S and gives, at tt and a threshold of 0.18 V:
 
@@ -74,7 +74,7 @@ Run the tests:
 
     make test
 
-The model bench is not in the configuration, because its transistor runs at the ten corner and temperature points of line_regulation take about 45 CPU-minutes. `make model-sim MODEL_CORNER=tt` runs it at one corner and its temperatures on a copy of the configuration with the bench added (`benches/model/bench.toml`), and `python3 doc/plots.py build/model/tt doc` draws the model's plots from such a run. `bash flow/run.sh` runs the logic's stock OpenROAD flow alone. The supply bench (`benches/supply.sp`) is not in the configuration, because on the extracted blocks it would pass its time limit. `make unit` prints the stack unit's characterisation, `make gain` the charge-sharing gain at conn, `make legs` the ratio change of the node alone between 1.62 and 1.98 V, and `make stack-crossings` the same at the crossings of the specification's ranges. `make layout` draws the DAC and the stack into build/layout, `make layout-png` renders the plots in doc/, and `make layout-plates` prints the DAC's extracted top-plate capacitances. `.ci/run` installs what is missing, builds, runs the tests and then `signoff run` on each configuration in `signoff/`.
+The model bench is not in the configuration, because its transistor runs at the ten corner and temperature points of line_regulation take 8 to 11 CPU-minutes each. `make model-sim MODEL_CORNER=tt` runs it at one corner and its temperatures on a copy of the configuration with the bench added (`benches/model/bench.toml`), and `python3 doc/plots.py build/model/tt doc` draws the model's plots from such a run. `bash flow/run.sh` runs the logic's stock OpenROAD flow alone. The supply bench (`benches/supply.sp`) is not in the configuration, because on the extracted blocks it would pass its time limit. `make unit` prints the stack unit's characterisation, `make gain` the charge-sharing gain at conn, `make legs` the ratio change of the node alone between 1.62 and 1.98 V, and `make stack-crossings` the same at the crossings of the specification's ranges. `make layout` draws the DAC and the stack into build/layout, `make layout-png` renders the plots in doc/, and `make layout-plates` prints the DAC's extracted top-plate capacitances. `.ci/run` installs what is missing, builds, runs the tests and then `signoff run` on each configuration in `signoff/`.
 
 ## Documents
 
