@@ -54,36 +54,24 @@ proc simulate {name text datas} {
     if {$reuse && [tcl::mathop::* {*}[lmap data $datas {file exists $data}]]} {
         return [lmap data $datas {cross::read_table $data}]
     }
-    set deck [file join $folder $name.sp]
+    set status [catch {cross::session $folder $name $text $datas} result]
+
+    # a run that aborts can still write part of its tables
     set log [file join $folder $name.log]
-    set times [file join $folder $name.cpu]
-    file delete -force $times {*}$datas
-    set chan [open $deck w]
-    puts $chan $text
-    close $chan
-    if {[catch {exec sh -c {cd "$1" && /usr/bin/time -f %U+%S -o "$4" ngspice -b "$2" -o "$3"} \
-            ngspice $folder $deck $log $times} message]} {
-        error "ngspice failed on $deck: $message"
-    }
-    set chan [open $log r]
-    set text [read $chan]
-    close $chan
-    if {[regexp -nocase -line {^.*(aborted|timestep too small|error).*$} $text line]} {
-        error "$log: $line"
-    }
-    set chan [open $times r]
-    set used [string trim [read $chan]]
-    close $chan
-    if {![regexp {^[0-9.]+\+[0-9.]+$} $used]} {
-        error "$times: no cpu time"
-    }
-    set cpu [expr {$cpu + [tcl::mathop::+ {*}[split $used +]]}]
-    foreach data $datas {
-        if {![file exists $data]} {
-            error "ngspice wrote no $data, see $log"
+    if {[file exists $log]} {
+        set chan [open $log r]
+        set logged [read $chan]
+        close $chan
+        if {[regexp -nocase -line {^.*(aborted|timestep too small|error).*$} $logged line]} {
+            error "$log: $line"
         }
     }
-    return [lmap data $datas {cross::read_table $data}]
+    if {$status} {
+        error $result
+    }
+    lassign $result tables used
+    set cpu [expr {$cpu + $used}]
+    return $tables
 }
 
 set node_vectors {v(node) v(vth) v(det) v(xdac.c2)}
