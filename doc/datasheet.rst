@@ -21,7 +21,7 @@ Test mode and trim
 
 While test_en is high the logic runs single discharges at test_code, one after another, at the select on the sel pins. count holds the raw count of the last discharge, done is high once a result is in, and error flags a discharge with no crossing or an overflow. Entering test mode aborts a search. Leaving it returns the logic to idle until the next start.
 
-At production test, at 1.8 V and 35 C, the count at code 512 with sel = 7 sets the select: the widest select whose count stays near the target crossing of 125 us (2000 counts), taking the binary leg widths. The trim target is then set so that the search returns the r that a reference measurement of Vr asks for. One step of target moves Vr by about 0.2%.
+At production test, at 1.8 V and 35 C, the count at code 512 with sel = 7 sets the select: the widest select whose count stays near the target crossing of 125 us (2000 counts), taking the binary leg widths. The cross bench sets the select from the node's crossing time, while the count also holds the detector's delay, so a die near the boundary between two selects can be given the wider one, which halves its crossing times: at ff, 1.8 V and 35 C with sel = 7 the node crosses 5.25 us after conn and det falls 0.62 us later, on either side of the boundary between selects 2 and 3 at 5.52 us (one discharge of the cross bench's deck with det saved, 20 ns steps, 2026-12-23). The trim target is then set so that the search returns the r that a reference measurement of Vr asks for. One step of target moves Vr by about 0.2%.
 
 Core pins
 ---------
@@ -181,16 +181,16 @@ The transistor figures are from the CI runs of 2026-12-23 at commits 8de1900 and
      - 7 of 7
      - 7 of 7
      - extracted
-   * - crossing at code 512, 70 C and 1.98 V
-     - 19.3 us
-     - 10.6 us
-     - 21.4 us
+   * - crossing at code 512, conn to the node's fall through vth, 70 C and 1.98 V
+     - 19.3 us (select 4)
+     - 10.6 us (select 7)
+     - 21.4 us (select 2)
      - 25 us to 4 ms
      - extracted
-   * - crossing at code 512, 0 C and 1.62 V
-     - 2170 us
-     - 2252 us
-     - 1314 us
+   * - crossing at code 512, conn to the node's fall through vth, 0 C and 1.62 V
+     - 2170 us (select 4)
+     - 2252 us (select 7)
+     - 1314 us (select 2)
      - 25 us to 4 ms
      - extracted
    * - DAC DNL at the major carries, worst of 30 seeds

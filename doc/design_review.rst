@@ -143,6 +143,11 @@ The first transistor cut was reviewed from its netlists, benches and waveforms, 
      - fatal
      - The DAC's switches were resized for settling at ss and 0 C and for leakage at ff and 70 C, and dac_dnl runs its 30 seeds at every corner.
      - dac_dnl at every corner; node bench starts
+   * - R17
+     - cross_512 at ff_hot. The cross bench sets select 2 from the node's crossing; the production count adds the detector's delay and gives select 3.
+     - serious
+     - The datasheet names each corner's select.
+     - cross bench; datasheet
    * - P4
      - The DAC's ratio error, amplified 8 to 11 codes of r a LSB, costs about 0.9 %/V where m2 crosses 256.
      - fatal

@@ -33,7 +33,7 @@ Every figure below is from the CI runs of 2026-12-23 at commits 8de1900 and 1af0
 | node_supply | the bench refuses the extracted stack; 0.135 %/V at tt on the schematic (node bench); six full discharges on the extracted blocks at 35 C at reltol 1e-5 and 19.75 ns steps give -0.045% (tt, about 0.22 %/V), -0.057% (ff_hot) and +0.166% (ss with select 7, about 0.47 %/V) | schematic, extracted | 0.35 %/V | met on the schematic, missed on the extracted blocks at ss, pending |
 | dac_dnl | worst of 30 seeds at each corner 0.70 LSB (ff_hot) | extracted DAC | 1 LSB | met |
 | cross_monotonic | 7 of 7 rising steps at every corner, supply and temperature | extracted DAC and stack | 7 | met |
-| cross_512 | 19.3 us (tt), 10.6 us (ss_cold) and 21.4 us (ff_hot) at 70 C and 1.98 V; 2170, 2252 and 1314 us at 0 C and 1.62 V | extracted DAC and stack | 25 us to 4 ms | not met, pending after three attempts |
+| cross_512 | 19.3 us (tt, select 4), 10.6 us (ss_cold, select 7) and 21.4 us (ff_hot, select 2) at 70 C and 1.98 V; 2170, 2252 and 1314 us at 0 C and 1.62 V; from conn to the node's fall through vth, with the select set from the node's own crossing at code 512, select 7, 1.8 V and 35 C | extracted DAC and stack | 25 us to 4 ms | not met, pending after three attempts |
 | detector_offset | sigma 2.03 mV over 50 seeds at tt | schematic | 3 mV | met |
 | bias_startup | 9.08 us at ss_cold (7.66 us tt, 5.38 us ff_hot) | schematic | 15 us | met |
 | phase_span | 3.43 (tt), 5.05 (ss_cold), 2.65 (ff_hot) clocks over 384 taps; 111.5, 75.9 and 144.8 taps a clock | schematic | 1 clock | met |
