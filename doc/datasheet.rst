@@ -146,7 +146,7 @@ Conditions
 Figures
 -------
 
-The transistor figures are from the CI runs of 2026-12-23 at commits 8de1900 and 1af074e on clean clones, which gave the same figures (``signoff run signoff/mitdrop.toml``), in which the DAC and the stack are extracted from their layouts (capacitance only) and the other leaves are schematics with estimated wire loads. The model figures are from the model bench at each corner (see below), which builds the model from the same extracted blocks. Rows that are not met are listed in ``signoff/pending`` with their reasons.
+The transistor figures are from the CI runs of 2026-12-23 at commits 8de1900, 1af074e and 94dff88 on clean clones, which gave the same figures (``signoff run signoff/mitdrop.toml``), in which the DAC and the stack are extracted from their layouts (capacitance only) and the other leaves are schematics with estimated wire loads. The model figures are from the model bench at each corner (see below), which builds the model from the same extracted blocks. Rows that are not met are listed in ``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1

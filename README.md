@@ -23,7 +23,7 @@ The six leaves are xschem schematics in `xschem/`, the core that joins them is `
 
 ## Results
 
-Every figure below is from the CI runs of 2026-12-23 at commits 8de1900 and 1af074e, which gave the same figures (`.ci/run` on a clean clone, which runs `signoff run` on each configuration in `signoff/`), unless another run is named. The DAC and the stack are drawn, so every bench of `signoff/mitdrop.toml` simulates their extracted netlists (capacitance only) with the other leaves as schematics with estimated wire loads. Model figures come from the model bench (`benches/model.tcl`, not part of CI) run with `signoff sim` at each corner and temperature on 2026-12-23 with the model as committed at 8de1900 and the detector before its integrating capacitor. Limits are the specification's, and node_supply is the project's own row for the node's share of the line-regulation budget.
+Every figure below is from the CI runs of 2026-12-23 at commits 8de1900, 1af074e and 94dff88, which gave the same figures (`.ci/run` on a clean clone, which runs `signoff run` on each configuration in `signoff/`), unless another run is named. The DAC and the stack are drawn, so every bench of `signoff/mitdrop.toml` simulates their extracted netlists (capacitance only) with the other leaves as schematics with estimated wire loads. Model figures come from the model bench (`benches/model.tcl`, not part of CI) run with `signoff sim` at each corner and temperature on 2026-12-23 with the model as committed at 8de1900 and the detector before its integrating capacitor. Limits are the specification's, and node_supply is the project's own row for the node's share of the line-regulation budget.
 
 | row | figure | view | limit | status |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ The cross bench runs at reltol 1e-4, abstol 1e-15 A and vntol 1 nV, runs its eig
 
 In the work of 2026-12-22, figures that decided rows were rerun at tighter settings with a copy of the configuration at reltol 1e-5 (not committed). bias_startup moved from 9.06 to 9.01 us at ss_cold, phase_span from 1.169 to 1.165 clocks at ff_hot, and detector_offset not at all at tt (2.027 mV). dac_dnl at ff_hot with 30 seeds, a true 20 ns maximum step and reltol 1e-5 gave a worst of 0.706 LSB against 0.700, and no seed moved by more than 0.012 LSB. node_supply moved from 0.137 to 0.134 %/V at tt and stayed at 0.109 %/V at ff_hot at reltol 1e-6 and 15 ns steps (study netlists). cross_monotonic's step between codes 480 and 512 moved by 0.5% from reltol 1e-4 to 1e-5 on the schematic at ss_cold, 0 C and 1.62 V. The phase line at reltol 1e-5 at both true extremes gave the same taps a clock within 0.02 (2026-12-23). With the quieter detector, a copy of the configuration at reltol 1e-5 gave detector_offset 2.027 mV at tt (2.027 in CI) and 2.000 mV at ss_cold, and bias_startup 7.51 and 8.94 us at tt and ss_cold (7.66 and 9.08 in CI), each well within a tenth of its margin (signoff sim of 2026-12-23). step_typical (0.062% at tt, 0.69% at ff_hot with the quieter detector), model_agreement and the model's line regulation at ss_cold and ff_hot have no run at tighter settings; at ff_hot one count of the step's N1 - N2 is 0.42%, more than a tenth of the 0.31% margin.
 
-The CI run at 1af074e took 42.5 minutes of wall time on 8 cores and 196 CPU-minutes in all (user and system time of `.ci/run` and its children from `/usr/bin/time -v`, nothing else running), and the run at 8de1900 took 40 minutes and 182 CPU-minutes with one model bench run beside it at low priority. This is at or just over the 180 CPU-minutes that fit the 120-minute limit on 2 cores, and it is listed in `signoff/pending`. The CI run of da9fe65 took 250 CPU-minutes; the cross bench's shared ngspice process and the step bench's shorter probe at ss_cold brought it down. In the run at 1af074e the cross bench took 60.5 CPU-minutes, the stack-alone cross bench 14.5 and the step bench 58 (28.4 at tt, 23.4 at ff_hot and 6.5 for the probe at ss_cold).
+The CI run at 94dff88 took 56.6 minutes of wall time on 8 cores and 264 CPU-minutes in all (nothing else running), on a machine where the same bench code took 1.3 to 1.7 times the CPU time of the run at 1af074e (cross bench 91.4, stack-alone cross bench 24.1, step bench 37.2 at tt, 29.5 at ff_hot and 9.3 for the probe at ss_cold, ngspice's analysis time). The CI run at 1af074e took 42.5 minutes of wall time on 8 cores and 196 CPU-minutes in all (user and system time of `.ci/run` and its children from `/usr/bin/time -v`, nothing else running), and the run at 8de1900 took 40 minutes and 182 CPU-minutes with one model bench run beside it at low priority. Each is over or at the 180 CPU-minutes that fit the 120-minute limit on 2 cores, and the row is listed in `signoff/pending`. The CI run of da9fe65 took 250 CPU-minutes; the cross bench's shared ngspice process and the step bench's shorter probe at ss_cold brought it down. In the run at 1af074e the cross bench took 60.5 CPU-minutes, the stack-alone cross bench 14.5 and the step bench 58 (28.4 at tt, 23.4 at ff_hot and 6.5 for the probe at ss_cold).
 
 The stack unit is three pfet_01v8 (W = 0.5 um, L = 0.15 um) in parallel in each of its two devices. `make unit` sweeps one diode-connected device at half the stack voltage with gmin at 1e-15 S and gives, at tt and a threshold of 0.18 V:
 
