@@ -477,4 +477,4 @@ The second attempt at line regulation
    With the node from five full discharges and target 940, the model misses 1.5 %/V at every corner (model bench runs of 2026-12-23, see ``signoff/pending``). Three causes stand out, in order of size. First, the range: the search needs r to move by about twice over 0 to 70 C and the supply, but the trial's lowest start r/2 trips at the legs' start below about r = 255 at tt and 325 at ss, and the recorded trajectory and the conn nfet end at code 512. A target scan on the same tables (760, 800, 840, 880 and 940, model harness runs outside the bench) found no target that keeps every search inside. Second, the precision of the tables: they are taken at reltol 1e-4, where the extracted node's ratio change with the supply came out 0.3% instead of 0.045%, so the node term of each figure is not measured. Third, noise that the model leaves out: the crossing jitter of the detector and the node's shot noise leave about 0.3% of ratio noise in a trial at tt, several LSB of r. A third attempt must widen the range (a smaller step at the legs' start, which scales as the capacitance of a unit over its current and the crossing target, or a conn switch that passes starts above code 512), take the node's tables at reltol 1e-5 with steps near 20 ns, and average more repeats of shorter discharges for the same count, since the ratio noise of one discharge does not depend on its length.
 
 The step's ratio error at ff_hot rose with the quieter detector
-   With the detector's 1 pF capacitor the step bench's counter ratio at ff_hot came out 0.69% from the node's crossing-time ratio (CI run of 2026-12-23 at 8de1900), against 0.0014% before, while tt moved from 0.0064% to 0.062%. The detector's longer delay added about 12 counts to every discharge at ff_hot (n1 2558 to 2608 over four repeats), the node's ratio moved by 0.16% through the detector's changed load, and N1 - N2 of the group moved from 235 to 237 counts. One count of that difference is 0.42% of the ratio, so with one group of four repeats at select 1 the figure is set by count quantisation and sits within a count of the 1% limit. The figure was not rerun at tighter settings. The remedy is more repeats in the bench's step (step_search_groups), which the transistor run time does not yet allow.
+   With the detector's 1 pF capacitor the step bench's counter ratio at ff_hot came out 0.69% from the node's crossing-time ratio (CI run of 2026-12-23 at 8de1900), against 0.0014% before, while tt moved from 0.0064% to 0.062%. The detector's longer delay added about 12 counts to every discharge at ff_hot (n1 2558 to 2608 over four repeats), the node's ratio moved by 0.16% through the detector's changed load, and N1 - N2 of the group moved from 235 to 237 counts. One count of that difference is 0.42% of the ratio, so with one group of four repeats at select 1 the figure is set by count quantisation and sits within a count of the 1% limit. A step bench run at ff_hot at reltol 1e-5 (a copy of the configuration, ``signoff sim`` of 2026-12-23) passed the bench's 90-minute limit after 11 of the step's 12 discharges, so it gave no figure; in those 11, each of the three n1 came out 651 against 652 at the default tolerance, three of the four n3 403 against 404 and the three n2 the same, so the tolerance moves single counts by one and the figure is not measured to a tenth of its margin. The remedy is more repeats in the bench's step (step_search_groups), which the transistor run time does not yet allow.

@@ -48,7 +48,7 @@ The model bench builds the model's tables at the corner and temperature from run
 
 The cross bench runs at reltol 1e-4, abstol 1e-15 A and vntol 1 nV, runs its eight codes in one ngspice process and ends each discharge at its crossing. The node bench runs at reltol 1e-5, abstol 1e-15 A, vntol 1 nV and chgtol 1e-18 C, and it refuses netlists whose stacks hold more than 4000 device instances, because on the extracted stack one corner takes more than an hour of CPU. The step bench runs at the default tolerances with a one-clock step, for one group of four repeats with the select chosen by a first discharge so that the crossing lies between 200 and 400 us, and it does not simulate a step of more than 200,000 clocks. The charge-sharing gain g at conn was 0.871 at tt and 0.852 at ff_hot.
 
-In the work of 2026-12-22, figures that decided rows were rerun at tighter settings with a copy of the configuration at reltol 1e-5 (not committed). bias_startup moved from 9.06 to 9.01 us at ss_cold, phase_span from 1.169 to 1.165 clocks at ff_hot, and detector_offset not at all at tt (2.027 mV). dac_dnl at ff_hot with 30 seeds, a true 20 ns maximum step and reltol 1e-5 gave a worst of 0.706 LSB against 0.700, and no seed moved by more than 0.012 LSB. node_supply moved from 0.137 to 0.134 %/V at tt and stayed at 0.109 %/V at ff_hot at reltol 1e-6 and 15 ns steps (study netlists). cross_monotonic's step between codes 480 and 512 moved by 0.5% from reltol 1e-4 to 1e-5 on the schematic at ss_cold, 0 C and 1.62 V. The phase line at reltol 1e-5 at both true extremes gave the same taps a clock within 0.02 (2026-12-23). With the quieter detector, a copy of the configuration at reltol 1e-5 gave detector_offset 2.027 mV at tt (2.027 in CI) and 2.000 mV at ss_cold, and bias_startup 7.51 and 8.94 us at tt and ss_cold (7.66 and 9.08 in CI), each well within a tenth of its margin (signoff sim of 2026-12-23). step_typical (0.062% at tt, 0.69% at ff_hot with the quieter detector), model_agreement and the model's line regulation at ss_cold and ff_hot have no run at tighter settings; at ff_hot one count of the step's N1 - N2 is 0.42%, more than a tenth of the 0.31% margin.
+In the work of 2026-12-22, figures that decided rows were rerun at tighter settings with a copy of the configuration at reltol 1e-5 (not committed). bias_startup moved from 9.06 to 9.01 us at ss_cold, phase_span from 1.169 to 1.165 clocks at ff_hot, and detector_offset not at all at tt (2.027 mV). dac_dnl at ff_hot with 30 seeds, a true 20 ns maximum step and reltol 1e-5 gave a worst of 0.706 LSB against 0.700, and no seed moved by more than 0.012 LSB. node_supply moved from 0.137 to 0.134 %/V at tt and stayed at 0.109 %/V at ff_hot at reltol 1e-6 and 15 ns steps (study netlists). cross_monotonic's step between codes 480 and 512 moved by 0.5% from reltol 1e-4 to 1e-5 on the schematic at ss_cold, 0 C and 1.62 V. The phase line at reltol 1e-5 at both true extremes gave the same taps a clock within 0.02 (2026-12-23). With the quieter detector, a copy of the configuration at reltol 1e-5 gave detector_offset 2.027 mV at tt (2.027 in CI) and 2.000 mV at ss_cold, and bias_startup 7.51 and 8.94 us at tt and ss_cold (7.66 and 9.08 in CI), each well within a tenth of its margin (signoff sim of 2026-12-23). A step bench run at ff_hot at reltol 1e-5 (copy of the configuration, signoff sim of 2026-12-23) passed the bench's 90-minute limit after 11 of its 12 discharges and gave no figure; in those, the n1 and three of the four n3 came out one count lower than in CI (651 against 652, 403 against 404), and one count of the step's N1 - N2 is 0.42%, more than a tenth of the 0.31% margin, so step_corners at ff_hot (0.69%) is not measured to that precision. step_typical at tt (0.062%), model_agreement and the model's line regulation at ss_cold and ff_hot have no run at tighter settings.
 
 The CI run at 94dff88 took 56.6 minutes of wall time on 8 cores and 264 CPU-minutes in all (nothing else running), on a machine where the same bench code took 1.3 to 1.7 times the CPU time of the run at 1af074e (cross bench 91.4, stack-alone cross bench 24.1, step bench 37.2 at tt, 29.5 at ff_hot and 9.3 for the probe at ss_cold, ngspice's analysis time). The CI run at 1af074e took 42.5 minutes of wall time on 8 cores and 196 CPU-minutes in all (user and system time of `.ci/run` and its children from `/usr/bin/time -v`, nothing else running), and the run at 8de1900 took 40 minutes and 182 CPU-minutes with one model bench run beside it at low priority. Each is over or at the 180 CPU-minutes that fit the 120-minute limit on 2 cores, and the row is listed in `signoff/pending`. The CI run of da9fe65 took 250 CPU-minutes; the cross bench's shared ngspice process and the step bench's shorter probe at ss_cold brought it down. In the run at 1af074e the cross bench took 60.5 CPU-minutes, the stack-alone cross bench 14.5 and the step bench 58 (28.4 at tt, 23.4 at ff_hot and 6.5 for the probe at ss_cold).
 
